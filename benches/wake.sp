@@ -1,0 +1,125 @@
+* crestwake wake bench: whole macro from power-up, two frames and the WAKE load after them
+
+.include ../spice/crestwake.spice
+
+.param fin=100e3
+.param amp=50e-3
+* tone phase at the rising CLK edges: 18 degrees puts two samples of a
+* 200 kHz half-cycle at 18 and 162 degrees, the worst case for the slicer
+.param phase=18
+
+* supplies, ramped from zero
+VVDD vdd 0 pwl(0 0 2u {vdd})
+VVSS vss 0 0
+VCLKSUP vclksup 0 pwl(0 0 2u {vdd})
+
+* reference current from the bench
+IBIAS vdd ibias 50n
+
+* clock, 500 kHz through a kit buffer, rising at every even microsecond
+VCLK clksrc 0 pulse(0 {vdd} 0 0.2n 0.2n 0.9998u 2u)
+XCLKBUF clksrc vss vss vclksup vclksup clk sky130_fd_sc_hd__buf_2
+
+* reset released midway between CLK edges
+VRST rstsrc 0 pwl(0 0 20.5u 0 20.5002u {vdd})
+XRSTBUF rstsrc vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_1
+
+* tone and reference, each through 10 kOhm
+VIN insrc 0 sin(0.9 {amp} {fin} 0 0 {phase})
+RIN insrc in 10k
+VREFSRC refsrc 0 0.9
+RREF refsrc vref 10k
+
+* test pins held low through 10 kOhm
+RTM tm vss 10k
+RTIN tin vss 10k
+
+XDUT vdd vss clk rst_n in vref ibias tm tin wake cmp_lo cmp_hi crestwake
+
+* output loads: one kit input each
+XLWAKE wake vss vss vdd vdd wake_buf sky130_fd_sc_hd__buf_1
+XLLO cmp_lo vss vss vdd vdd lo_buf sky130_fd_sc_hd__buf_1
+XLHI cmp_hi vss vss vdd vdd hi_buf sky130_fd_sc_hd__buf_1
+
+.save v(vdd) v(wake) v(xdut.strobe) v(xdut.pulse) v(xdut.reset_n) v(xdut.vcap) v(xdut.tap_lo) v(xdut.tap_hi)
++ i(vvdd) i(vclksup) @r.xdut.rvslice[i] @r.xdut.rvmono[i] @r.xdut.rvcore[i] @r.xdut.rvladder[i] @r.xdut.rvseq[i]
+
+.tran 2n 292u
+
+.control
+run
+let vh = 0.5 * v(vdd)[length(v(vdd)) - 1]
+let supply = 2 * vh
+
+* frame ends from STROBE, WAKE read 5 us after each
+meas tran frame1_end when v(xdut.strobe)=$&vh fall=1
+meas tran frame2_end when v(xdut.strobe)=$&vh fall=2
+let read1 = frame1_end + 5u
+let read2 = frame2_end + 5u
+meas tran wake1 find v(wake) at=$&read1
+meas tran wake2 find v(wake) at=$&read2
+let high1 = wake1 > vh
+let high2 = wake2 > vh
+let wake_count = high1 + high2
+let wake_frame = 0
+if high2 > 0
+  let wake_frame = 2
+end
+if high1 > 0
+  let wake_frame = 1
+end
+print wake_frame
+print wake_count
+
+* power over frame 2, VDD with the reference and the CLK pin's buffer
+meas tran i_vdd avg i(vvdd) from=$&frame1_end to=$&frame2_end
+meas tran i_clk avg i(vclksup) from=$&frame1_end to=$&frame2_end
+meas tran i_slicer avg @r.xdut.rvslice[i] from=$&frame1_end to=$&frame2_end
+meas tran i_mono avg @r.xdut.rvmono[i] from=$&frame1_end to=$&frame2_end
+meas tran i_core avg @r.xdut.rvcore[i] from=$&frame1_end to=$&frame2_end
+meas tran i_ladder avg @r.xdut.rvladder[i] from=$&frame1_end to=$&frame2_end
+meas tran i_seq avg @r.xdut.rvseq[i] from=$&frame1_end to=$&frame2_end
+let power_uw = -(i_vdd + i_clk) * supply * 1e6
+let p_slicer_nw = i_slicer * supply * 1e9
+let p_mono_nw = i_mono * supply * 1e9
+let p_core_nw = i_core * supply * 1e9
+let p_ladder_nw = i_ladder * supply * 1e9
+let p_seq_nw = i_seq * supply * 1e9
+let p_reference_nw = 50e-9 * supply * 1e9
+let p_clk_nw = -i_clk * supply * 1e9
+print power_uw
+print p_slicer_nw
+print p_mono_nw
+print p_core_nw
+print p_ladder_nw
+print p_seq_nw
+print p_reference_nw
+print p_clk_nw
+
+* thresholds at the frame-2 decision (review: taps must be static while the comparators decide)
+let decide2 = frame2_end - 0.5u
+meas tran tap_lo_drop find v(xdut.tap_lo) at=$&decide2
+meas tran tap_hi_drop find v(xdut.tap_hi) at=$&decide2
+let tap_lo_mv = (supply - tap_lo_drop) * 1000
+let tap_hi_mv = (supply - tap_hi_drop) * 1000
+print tap_lo_mv
+print tap_hi_mv
+meas tran vcap_end2 find v(xdut.vcap) at=$&decide2
+let vcap_drop_mv = (supply - vcap_end2) * 1000
+print vcap_drop_mv
+
+* least time from RESET_N rising to the next pulse
+meas tran release1 when v(xdut.reset_n)=$&vh rise=1
+meas tran release2 when v(xdut.reset_n)=$&vh rise=2
+meas tran next1 when v(xdut.pulse)=$&vh rise=1 td=$&release1
+meas tran next2 when v(xdut.pulse)=$&vh rise=1 td=$&release2
+let gap1 = (next1 - release1) * 1e9
+let gap2 = (next2 - release2) * 1e9
+let reset_to_pulse_ns = gap1
+if gap2 < gap1
+  let reset_to_pulse_ns = gap2
+end
+print reset_to_pulse_ns
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""crestwake: charge-packet tone wake-up macro on SKY130."""

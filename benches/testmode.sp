@@ -188,11 +188,16 @@ XANDHI vdd win_hi vss vss vdd vdd cmp_hi sky130_fd_sc_hd__and2_1
 
 .save v(vdd) v(tin) v(pulse) v(strobe) v(reset_n) v(cmp_lo) v(cmp_hi) v(vcap) v(tap_lo) v(tap_hi)
 
-.tran 2n 176u
+* the record starts at 30 us, after the normal frame and before the RST_N pulse
+.tran 20n 176u 30u
 
 .control
 run
 let vh = 0.5 * v(vdd)[length(v(vdd)) - 1]
+meas tran hold_start when v(reset_n)=$&vh fall=1
+meas tran vcap_before find v(vcap) at=$&hold_start
+let vcap_before_mv = (2 * vh - vcap_before) * 1000
+print vcap_before_mv
 meas tran hold_end when v(reset_n)=$&vh rise=1 td=40u
 meas tran vcap_start find v(vcap) at=$&hold_end
 let vcap_start_mv = (2 * vh - vcap_start) * 1000

@@ -44,7 +44,7 @@ XLHI cmp_hi vss vss vdd vdd hi_buf sky130_fd_sc_hd__buf_1
 .save v(vdd) v(wake) v(xdut.strobe) v(xdut.pulse) v(xdut.reset_n) v(xdut.vcap) v(xdut.tap_lo) v(xdut.tap_hi)
 + i(vvdd) i(vclksup) @r.xdut.rvslice[i] @r.xdut.rvmono[i] @r.xdut.rvcore[i] @r.xdut.rvladder[i] @r.xdut.rvseq[i]
 
-.tran 2n 292u
+.tran 20n 292u
 
 .control
 run
@@ -96,16 +96,16 @@ print p_seq_nw
 print p_reference_nw
 print p_clk_nw
 
-* thresholds at the frame-2 decision (review: taps must be static while the comparators decide)
-let decide2 = frame2_end - 0.5u
-meas tran tap_lo_drop find v(xdut.tap_lo) at=$&decide2
-meas tran tap_hi_drop find v(xdut.tap_hi) at=$&decide2
-let tap_lo_mv = (supply - tap_lo_drop) * 1000
-let tap_hi_mv = (supply - tap_hi_drop) * 1000
+* thresholds and C1 as the window comparators decide in frame 2
+meas tran decide2 when v(xdut.strobe)=$&vh rise=2
+meas tran tap_lo_end find v(xdut.tap_lo) at=$&decide2
+meas tran tap_hi_end find v(xdut.tap_hi) at=$&decide2
+meas tran vcap_end find v(xdut.vcap) at=$&decide2
+let tap_lo_mv = (supply - tap_lo_end) * 1000
+let tap_hi_mv = (supply - tap_hi_end) * 1000
+let vcap_drop_mv = (supply - vcap_end) * 1000
 print tap_lo_mv
 print tap_hi_mv
-meas tran vcap_end2 find v(xdut.vcap) at=$&decide2
-let vcap_drop_mv = (supply - vcap_end2) * 1000
 print vcap_drop_mv
 
 * least time from RESET_N rising to the next pulse

@@ -1,0 +1,108 @@
+* cw_core: charge-packet integrator with the ladder current, window comparators and reset
+
+.include cw_window_comparator.spice
+
+.subckt cw_core VDD VSS IBIAS PULSE LADEN STROBE RESET_REQ RESET_HOLD TAP_LO TAP_HI LADBOT VCAP WIN_LO WIN_HI RESET_N
+
+* reference branch, self-cascode on the 50 nA input
+* The lvt cascode sits a threshold step below the unit, which holds the unit
+* drain near 60 mV without a second bias current. W/L 0.105 against 4 for
+* the array cascodes keeps the two at the same current density.
+XRT IBIAS IBIAS ref_drain VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRU ref_drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* one array of 40 units, 50 nA each (gm/ID 22 at L=1, 100 nA/um, tt table)
+* The same units feed C1 and the ladder in turn, so the ratio between the
+* packet and the thresholds needs no matching. The array is small because
+* C1 recharges the drains on every pulse (about 0.4 fC per um2 of gate).
+XU1 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU2 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU3 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU4 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU5 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU6 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU7 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU8 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU9 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU10 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU11 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU12 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU13 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU14 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU15 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU16 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU17 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU18 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU19 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU20 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU21 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU22 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU23 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU24 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU25 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU26 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU27 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU28 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU29 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU30 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU31 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU32 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU33 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU34 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU35 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU36 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU37 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU38 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU39 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XU40 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+CWD drain VSS 2f
+
+* steering, the packet has priority over the ladder
+XSC drain PULSE source_c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSL drain ladder_on source_l VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLG PULSE LADEN VSS VSS VDD VDD ladder_on sky130_fd_sc_hd__nor2b_1
+
+* cascodes above the switches, so VCAP and LADBOT never see the switched node
+XKC VCAP cascode source_c VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKL LADBOT cascode source_l VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bias filter
+* The cascode gates reach the mirror gate through 96 kOhm and sit on their
+* own 0.25 pF, so the kick of a switching cascode source stays off IBIAS.
+XRF1 IBIAS filter1 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRF2 filter1 filter2 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRF3 filter2 filter3 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRF4 filter3 filter4 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRF5 filter4 filter5 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRF6 filter5 filter6 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRF7 filter6 filter7 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRF8 filter7 filter8 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRF9 filter8 filter9 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRF10 filter9 cascode VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XCF cascode VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1
+CWB IBIAS VSS 5f
+
+* C1, 10 units of 200 fF, the monostable's C_m unit
+XC1 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XC2 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XC3 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XC4 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XC5 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XC6 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XC7 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XC8 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XC9 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XC10 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+CWV VCAP VSS 5f
+
+* reset, hvt against the off-state leakage into a low VCAP
+* (5 fA at ff, VCAP 0.9 V low); 25 kOhm on at ss, tau 50 ns with C1
+XRS VCAP RESET_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
+XRG RESET_REQ ready_lo ready_hi RESET_HOLD VSS VSS VDD VDD RESET_N sky130_fd_sc_hd__a31oi_1
+
+* window comparators
+XLO VDD VSS IBIAS LADEN STROBE TAP_LO VCAP WIN_LO ready_lo cw_window_comparator
+XHI VDD VSS IBIAS LADEN STROBE TAP_HI VCAP WIN_HI ready_hi cw_window_comparator
+
+.ends cw_core

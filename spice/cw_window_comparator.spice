@@ -1,0 +1,48 @@
+* cw_window_comparator: StrongARM with a mirrored tail, self-timed precharge and SR hold latch
+
+.subckt cw_window_comparator VDD VSS BIAS EN CLK INP INN OUT READY
+
+* tail, mirrored from the core's bias gate and switched at its source
+* EN turns the pair on a microsecond ahead of CLK, so the charge its channels
+* take from the inputs has settled before the strobe. Switching the source
+* rather than the gate keeps the kick into BIAS to the overlap of a small device.
+* About 95 nA: 19 nA a square at L=1 on the unit's gate voltage, tt table.
+XMT tail BIAS source VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMS source EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair, 16 um2 each for offset; gm/ID 23 at L=4 and 12 nA/um, tt table
+* Weak inversion keeps the channel charge that returns to C1 near 1 fC.
+XM1 p INP tail VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 q INN tail VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* regenerative latch
+XM3 xp xq p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 xq xp q VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5 xp xq VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6 xq xp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* precharge, held on by the internal evaluate
+XM7 xp evaluate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM8 xq evaluate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM9 p evaluate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM10 q evaluate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output buffers
+Xbufp xp VSS VSS VDD VDD setp sky130_fd_sc_hd__inv_1
+Xbufq xq VSS VSS VDD VDD setq sky130_fd_sc_hd__inv_1
+
+* SR hold latch
+Xnorq setq held_n VSS VSS VDD VDD OUT sky130_fd_sc_hd__nor2_1
+Xnorn setp OUT VSS VSS VDD VDD held_n sky130_fd_sc_hd__nor2_1
+
+* self-timed return
+* READY is set once the hold latch has taken the decision, and held until CLK
+* falls. It ends the evaluation at once, so the pair hands its charge back to
+* C1 before the core's reset of C1 starts rather than as the reset ends.
+* An XOR of setp and setq cut the set pulse short while the latch was still
+* flipping, so each set input is qualified by the latch side it has reached.
+Xdone setp OUT setq held_n VSS VSS VDD VDD done sky130_fd_sc_hd__a22o_1
+Xready READY CLK done VSS VSS VDD VDD READY sky130_fd_sc_hd__a21o_1
+Xevaluate READY CLK VSS VSS VDD VDD evaluate sky130_fd_sc_hd__nor2b_1
+
+.ends cw_window_comparator

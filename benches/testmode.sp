@@ -189,6 +189,10 @@ XANDHI vdd win_hi vss vss vdd vdd cmp_hi sky130_fd_sc_hd__and2_1
 .save v(vdd) v(tin) v(pulse) v(strobe) v(reset_n) v(cmp_lo) v(cmp_hi) v(vcap) v(tap_lo) v(tap_hi)
 
 * the record starts at 30 us, after the normal frame and before the RST_N pulse
+
+* 1 fC charge tolerance: at the default 10 fC the 40 fC packets came out
+* 15% apart from edge to edge
+.option chgtol=1e-15
 .tran 20n 176u 30u
 
 .control

@@ -41,7 +41,7 @@ XLWAKE wake vss vss vdd vdd wake_buf sky130_fd_sc_hd__buf_1
 XLLO cmp_lo vss vss vdd vdd lo_buf sky130_fd_sc_hd__buf_1
 XLHI cmp_hi vss vss vdd vdd hi_buf sky130_fd_sc_hd__buf_1
 
-.save v(vdd) v(wake) v(xdut.strobe) v(xdut.pulse) v(xdut.reset_n) v(xdut.vcap) v(xdut.tap_lo) v(xdut.tap_hi)
+.save v(vdd) v(ibias) v(wake) v(xdut.strobe) v(xdut.pulse) v(xdut.reset_n) v(xdut.vcap) v(xdut.tap_lo) v(xdut.tap_hi)
 + i(vvdd) i(vclksup) @r.xdut.rvslice[i] @r.xdut.rvmono[i] @r.xdut.rvcore[i] @r.xdut.rvladder[i] @r.xdut.rvseq[i]
 
 .tran 20n 292u
@@ -58,14 +58,14 @@ let read1 = frame1_end + 5u
 let read2 = frame2_end + 5u
 meas tran wake1 find v(wake) at=$&read1
 meas tran wake2 find v(wake) at=$&read2
-let high1 = wake1 > vh
-let high2 = wake2 > vh
+let high1 = wake1 gt vh
+let high2 = wake2 gt vh
 let wake_count = high1 + high2
 let wake_frame = 0
-if high2 > 0
+if high2 gt 0
   let wake_frame = 2
 end
-if high1 > 0
+if high1 gt 0
   let wake_frame = 1
 end
 print wake_frame
@@ -116,10 +116,18 @@ meas tran next2 when v(xdut.pulse)=$&vh rise=1 td=$&release2
 let gap1 = (next1 - release1) * 1e9
 let gap2 = (next2 - release2) * 1e9
 let reset_to_pulse_ns = gap1
-if gap2 < gap1
+if gap2 lt gap1
   let reset_to_pulse_ns = gap2
 end
 print reset_to_pulse_ns
+
+* bias gate at the start of frame 2 against its mean over the second half of the frame
+meas tran bias_start find v(ibias) at=$&release2
+let settled_from = release2 + 64u
+let settled_to = release2 + 120u
+meas tran bias_settled avg v(ibias) from=$&settled_from to=$&settled_to
+let bias_error_mv = (bias_start - bias_settled) * 1000
+print bias_error_mv
 .endc
 
 .end

@@ -22,11 +22,11 @@ VVSS vss 0 0
 VDUTLO vdd_lo 0 {vdd}
 VDUTHI vdd_hi 0 {vdd}
 
-* bias gate: the core's reference branch on 50 nA, with 1 pF on the gate
+* bias gate: the core's reference branch on 50 nA, with its 1 pF on the gate
 IREF vdd bias 50n
-XREFT bias bias ref_drain vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREFU ref_drain bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=0.58 ps=8.58
-XCBIAS bias vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XREFT bias bias ref_drain vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XREFU ref_drain bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCBIAS bias vss sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1
 
 * EN and CLK for count + 2 strobes, then idle
 VEN ensrc 0 pulse(0 {vdd} {first} 0.2n 0.2n 2.9998u {period})
@@ -35,7 +35,8 @@ VRUN runsrc 0 pwl(0 {vdd} {first + (count + 1.875) * period} {vdd} {first + (cou
 XENAND ensrc runsrc vss vss vdd vdd en sky130_fd_sc_hd__and2_1
 XCLKAND clksrc runsrc vss vss vdd vdd clk sky130_fd_sc_hd__and2_1
 
-* C1 stand-ins let go from 0.3 us before EN rises to 0.2 us after it falls
+* C1 stand-ins let go from 0.3 us before EN rises to 0.2 us after it falls;
+* the track gates are wide because at ss neither device conducts well near 0.87 V
 VHOLD holdsrc 0 pulse(0 {vdd} {first - 0.3u} 0.2n 0.2n 3.4998u {period})
 XHOLD holdsrc vss vss vdd vdd hold sky130_fd_sc_hd__buf_1
 XTRACK hold vss vss vdd vdd track sky130_fd_sc_hd__inv_1
@@ -74,8 +75,8 @@ XRPL16 pl15 inp_lo vss sky130_fd_pr__res_high_po w=0.35 l=8.7
 XCPL inp_lo vdd sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
 XRNL innsrclo nl vss sky130_fd_pr__res_high_po w=0.35 l=8.7
-XTNL nl track inn_lo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTPL nl hold inn_lo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTNL nl track inn_lo vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTPL nl hold inn_lo vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCNL1 inn_lo vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCNL2 inn_lo vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
@@ -99,8 +100,8 @@ XRPH16 ph15 inp_hi vss sky130_fd_pr__res_high_po w=0.35 l=8.7
 XCPH inp_hi vdd sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
 XRNH innsrchi nh vss sky130_fd_pr__res_high_po w=0.35 l=8.7
-XTNH nh track inn_hi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTPH nh hold inn_hi vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTNH nh track inn_hi vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTPH nh hold inn_hi vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCNH1 inn_hi vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCNH2 inn_hi vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 

@@ -33,3 +33,130 @@ bench was the end of the power-up reset, so the extractor would have searched
 the discharge frame for a comparator trip. This was found by reading the
 bench against the extractor, before the bench was run. The bench now saves its
 record from 30 us, after the discharge frame and before the second reset.
+
+Input comparator hysteresis cancelled at the drains
+---------------------------------------------------
+
+The first hysteresis devices sat only at the latch drains, switched by the
+held output. Their charge went to both sides of the latch in turn and the
+hysteresis came out near 0.5 mV at tt. Half of the switched devices were moved
+to the sources of the input pair, where they unbalance the pair's currents
+before regeneration. The hysteresis bench then read 5.25 mV at tt.
+
+Input comparator hysteresis spread 2.75 to 6.75 mV over corners
+---------------------------------------------------------------
+
+With standard-threshold hysteresis devices the switched current followed the
+threshold across corners, and the hysteresis bench gave 2.75 mV at ss and
+6.75 mV at ff, outside the 4 to 6 mV target. lvt devices of w0.42 l5, whose
+current tracks the input pair's, give 5.25, 4.5 and 4.5 mV at tt, ss and ff.
+
+Slicer bench counts not monotonic in the tone amplitude
+-------------------------------------------------------
+
+At ngspice's default reltol of 1e-3 the slicer bench gave more lost edges at
+a larger amplitude than at a smaller one: the time step skipped over the
+comparator's regeneration. The slicer and hysteresis benches now run at
+reltol 1e-5; the counts are monotonic in amplitude at every corner tried.
+The same bench first compared a float edge count with an integer and reported
+edge errors on a clean run; the count is now rounded before the comparison.
+
+Core: two mirror arrays, step 38 to 41 mV and 65% change at ss
+--------------------------------------------------------------
+
+The first core had two arrays of 40 units of w4 l2, one for C1 and one for the
+ladder, each with its switch below a cascode. C1 recharged the unit drains on
+every pulse, about 0.4 fC for each um2 of gate at 0.12 V, so each packet
+carried about 40 fC of extra charge: the step read 38 to 41 mV instead of
+20 mV, and its change from the first pulse to the fortieth was 65% at ss
+(linearity bench). Shrinking the arrays cut the extra charge but made the
+ratio between the two arrays miss the matching budget. The core now has one
+array of 40 units of w0.5 l1 that feeds C1 during a pulse and the ladder while
+LADEN is high, each path through its own switch and lvt cascode; the packet
+has priority. The packet and the thresholds then come from the same
+transistors, and no matching between two arrays is needed. The linearity
+bench then read a step of 19.03 to 18.36 mV at tt (3.5% change) and 23.19 to
+20.94 mV at ss (9.7%, inside the 10% row with little margin).
+
+Reset PMOS outside the model's bins at ss
+-----------------------------------------
+
+The hvt reset PMOS was first drawn w0.42 l0.5. At ss the kit's model has no
+bin for that width and ngspice stopped. It is now w0.55 l0.5.
+
+Window comparator offset of 31 to 43 mV from kickback
+-----------------------------------------------------
+
+The first window comparator was a StrongARM whose tail was switched by the
+strobe. The charge that the pair took at the strobe kicked the 0.25 pF tap
+node, and the window bench read a systematic offset of +31.5 mV at 0.8 V
+common mode and +43 mV at VDD - 0.4 V, about two packets. The inverted INN
+device also handed about 100 fC back to C1 when the strobe fell, just as C1's
+reset ended. The comparator now has a tail mirrored from the bias gate and
+switched on by LADEN a phase before the strobe, so the pair's channel charge
+has settled before the decision, and a self-timed evaluation that ends as soon
+as the hold latch has the result. The window bench at tt then read +1.03 mV
+and +0.99 mV, 64 ns to decide at 1 mV overdrive, and no output flip when INN
+is pulled to VDD.
+
+Window bench biased from a different reference
+----------------------------------------------
+
+The window bench first built its bias gate from a reference that was not the
+core's, which set the comparator's tail near 0.1 uA instead of 0.5 uA. The
+decision then took about 375 ns at tt and, at the default time step, some
+decisions at 5 mV overdrive came out wrong. The bench now copies the core's
+reference branch and its 1 pF.
+
+Ripple counter lost four phases in the whole-macro run
+------------------------------------------------------
+
+The first wake run at tt ended without a second strobe. The sequencer's
+counter went from phase 59 straight to 0: at ngspice's default reltol of 1e-3
+the whole macro ran with 0.4 ns steps across a CLK edge, the trapezoidal
+integration rang, and the rippling flops settled wrongly. The sequencer alone
+counted correctly with the same options. Every bench now runs at reltol 1e-4
+(the [spice] options of signoff/crestwake.toml), which counted 0 to 62 without
+a miss in a 150 us run by hand; Gear integration at the default reltol still
+skipped phases.
+
+Test-mode packets 15% apart from edge to edge
+---------------------------------------------
+
+The first testmode run at tt read a lower count of 24 and one false CMP_LO
+at 10 pulses. The packets alternated between 17.7 and 14.9 mV: with the
+default charge tolerance of 10 fC, a 40 fC packet was integrated coarsely.
+The testmode and linearity decks set chgtol to 1 fC. The steps then read
+19.07 to 18.75 mV and the false trip was gone (runs by hand of the testmode
+deck at tt).
+
+Ladder current low at the normal-mode decision
+----------------------------------------------
+
+In the first wake run at tt the taps sat 336 and 605 mV below VDD at the
+frame-2 decision, against 361 and 650 mV with the ladder on for a long time.
+The window comparators' tails, switched at their sources by LADEN, pulled the
+bias gate down by about 6 mV as LADEN rose, and the gate had not recovered
+one microsecond later, so the array ran about 7% short while the ladder
+settled. Test mode keeps LADEN high and never saw it. The tails are now
+switched at their drains. In a run by hand of the core and ladder at tt the
+taps at the decision then read 7 and 13 mV deeper than their settled values
+(about 2%), the tails' kick now partly cancelling the opposite kick of the
+ladder switch.
+
+Window bench hold strobe flipped at ss
+--------------------------------------
+
+The window bench at ss reported one output flip while INN was pulled to VDD.
+Its waveform showed the comparator right and the bench wrong: the
+transmission gate that returns the C1 stand-in to its common mode conducted
+too weakly near 0.87 V at ss, so the second hold strobe saw INN 53 mV above
+INP and decided low, as it should. The gate is now sixteen times wider and
+the bench reads no flip at ss.
+
+Wake bench wrote its comparisons to a file
+------------------------------------------
+
+The first wake bench printed a wake count of 1.5e-7. In ngspice's control
+language `let a = b > c` redirects the output to a file named c, so the count
+was a sum of two voltages. The bench now compares with `gt`.

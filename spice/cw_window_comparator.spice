@@ -2,13 +2,16 @@
 
 .subckt cw_window_comparator VDD VSS BIAS EN CLK INP INN OUT READY
 
-* tail, mirrored from the core's bias gate and switched at its source
+* tail, mirrored from the core's bias gate and switched at its drain
 * EN turns the pair on a microsecond ahead of CLK, so the charge its channels
-* take from the inputs has settled before the strobe. Switching the source
-* rather than the gate keeps the kick into BIAS to the overlap of a small device.
-* About 95 nA: 19 nA a square at L=1 on the unit's gate voltage, tt table.
-XMT tail BIAS source VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMS source EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* take from the inputs has settled before the strobe. With the switch at the
+* drain, the mirror device's channel stays at ground while EN is low, and
+* turning it on moves only the drain end of the channel and its overlap, which
+* keeps the kick into BIAS small. A source switch kicked BIAS by 5.8 mV at tt.
+* Ten of the core's units (w0.5 l1, 50 nA each): about 0.5 uA, so the
+* comparator decides in under 100 ns at tt and well inside the strobe at ss.
+XMS tail EN sink VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT sink BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input pair, 16 um2 each for offset; gm/ID 23 at L=4 and 12 nA/um, tt table
 * Weak inversion keeps the channel charge that returns to C1 near 1 fC.
@@ -42,7 +45,12 @@ Xnorn setp OUT VSS VSS VDD VDD held_n sky130_fd_sc_hd__nor2_1
 * An XOR of setp and setq cut the set pulse short while the latch was still
 * flipping, so each set input is qualified by the latch side it has reached.
 Xdone setp OUT setq held_n VSS VSS VDD VDD done sky130_fd_sc_hd__a22o_1
-Xready READY CLK done VSS VSS VDD VDD READY sky130_fd_sc_hd__a21o_1
+* READY holds on a delayed copy of CLK, so that it cannot clear before the
+* evaluate gate has seen CLK low; a second evaluation then would see C1
+* already pulled to VDD.
+Xclkdelay CLK VSS VSS VDD VDD clk_delay sky130_fd_sc_hd__buf_1
+Xclkhold clk_delay VSS VSS VDD VDD clk_hold sky130_fd_sc_hd__buf_1
+Xready READY clk_hold done VSS VSS VDD VDD READY sky130_fd_sc_hd__a21o_1
 Xevaluate READY CLK VSS VSS VDD VDD evaluate sky130_fd_sc_hd__nor2b_1
 
 .ends cw_window_comparator

@@ -33,7 +33,7 @@ wake-ss: rtl
 	$(SIGNOFF) sim signoff/crestwake.toml wake --corner ss --at fin=200e3 --out build/work/wake_ss
 
 # tests, then every configuration in signoff/, whole
-check: test signoff
+check: rtl sizing test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -4,9 +4,12 @@
 .include ../spice/cw_monostable.spice
 
 * 3 mV at 100 kHz must stay quiet; 50 mV at 201 kHz advances 144.7 degrees a
-* clock and drifts slowly, so 200 us samples the tone at every phase
+* clock and drifts slowly, so 200 us samples the tone at every phase. The
+* 100 kHz tone has exactly five samples a cycle, so after the first cycle
+* the samples repeat, and 50 us of it shows all that a longer run would.
 .param amp = 50e-3
 .param fin = {amp > 10e-3 ? 201e3 : 100e3}
+.param window = {amp > 10e-3 ? 200u : 50u}
 
 * supplies, the comparator on its own source for its energy
 VVDD vdd 0 {vdd}
@@ -38,21 +41,23 @@ XLOAD3 vss pulse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XLOAD4 vss pulse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CPULSE pulse 0 5f
 
-* tone frequency in MHz for the control block, which cannot read params
+* tone frequency in MHz and the window in ms for the control block, which
+* cannot read params
 VFIN finref 0 {fin / 1e6}
+VWINDOW windowref 0 {window * 1e3}
 
-.save v(pulse) v(vdd_dut) v(finref) i(VDUT)
+.save v(pulse) v(vdd_dut) v(finref) v(windowref) i(VDUT)
 
 * See the hysteresis bench for the tight reltol.
 .option reltol=1e-5 vntol=1e-8
-.tran 10n 212u
+.tran 10n {window + 12u}
 
 .control
 run
 let half = 0.5 * v(vdd_dut)[0]
 let fin = v(finref)[0] * 1e6
 let start = 10u
-let stop = 210u
+let stop = start + v(windowref)[0] * 1e-3
 
 * pulse rising edges after the first few clocks
 let count = length(time)

@@ -191,8 +191,10 @@ XANDHI vdd win_hi vss vss vdd vdd cmp_hi sky130_fd_sc_hd__and2_1
 * the record starts at 30 us, after the normal frame and before the RST_N pulse
 
 * 1 fC charge tolerance: at the default 10 fC the 40 fC packets came out
-* 15% apart from edge to edge
-.option chgtol=1e-15
+* 15% apart from edge to edge. trtol 2 keeps the time step short through the
+* window comparators' slow final fall at ff, where one 22 ns step left a
+* hold latch in a state that no input could set.
+.option chgtol=1e-15 trtol=2
 .tran 20n 176u 30u
 
 .control

@@ -11,7 +11,7 @@
 * both comparators are ready, as the core's reset of C1 does.
 
 .param cm_low=0.8 cm_high={vdd - 0.4}
-.param step=0.5m start=-6m count=24
+.param step=1m start=-12m count=24
 .param first=2u period=4u
 
 .include ../spice/cw_window_comparator.spice
@@ -36,7 +36,8 @@ XENAND ensrc runsrc vss vss vdd vdd en sky130_fd_sc_hd__and2_1
 XCLKAND clksrc runsrc vss vss vdd vdd clk sky130_fd_sc_hd__and2_1
 
 * C1 stand-ins let go from 0.3 us before EN rises to 0.2 us after it falls;
-* the track gates are wide because at ss neither device conducts well near 0.87 V
+* the track gates are w4: at w2 neither device conducts well near 0.87 V at
+* ss, and at w16 the held levels at ff sat 5 to 12 mV off their sources
 VHOLD holdsrc 0 pulse(0 {vdd} {first - 0.3u} 0.2n 0.2n 3.4998u {period})
 XHOLD holdsrc vss vss vdd vdd hold sky130_fd_sc_hd__buf_1
 XTRACK hold vss vss vdd vdd track sky130_fd_sc_hd__inv_1
@@ -75,8 +76,8 @@ XRPL16 pl15 inp_lo vss sky130_fd_pr__res_high_po w=0.35 l=8.7
 XCPL inp_lo vdd sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
 XRNL innsrclo nl vss sky130_fd_pr__res_high_po w=0.35 l=8.7
-XTNL nl track inn_lo vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XTPL nl hold inn_lo vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTNL nl track inn_lo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTPL nl hold inn_lo vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCNL1 inn_lo vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCNL2 inn_lo vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
@@ -100,8 +101,8 @@ XRPH16 ph15 inp_hi vss sky130_fd_pr__res_high_po w=0.35 l=8.7
 XCPH inp_hi vdd sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
 XRNH innsrchi nh vss sky130_fd_pr__res_high_po w=0.35 l=8.7
-XTNH nh track inn_hi vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XTPH nh hold inn_hi vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTNH nh track inn_hi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTPH nh hold inn_hi vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCNH1 inn_hi vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCNH2 inn_hi vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
@@ -124,7 +125,7 @@ let dt = time[1] - time[0]
 let first = 2e-6
 let period = 4e-6
 let count = 24
-let step = 0.5e-3
+let step = 1e-3
 let broken = 0
 
 * strobes nearest 1 mV of overdrive either side of the trip point

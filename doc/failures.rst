@@ -160,3 +160,39 @@ Wake bench wrote its comparisons to a file
 The first wake bench printed a wake count of 1.5e-7. In ngspice's control
 language `let a = b > c` redirects the output to a file named c, so the count
 was a sum of two voltages. The bench now compares with `gt`.
+
+Window comparator held a wrong result in some mismatch samples
+--------------------------------------------------------------
+
+Over ten mismatch samples at tt the testmode bench read lower counts of 5 and
+7 and upper counts of 1 to 8 in four samples, each from one strobe whose
+result was wrong by hundreds of millivolts of overdrive. In a rerun of one
+sample with its internal nodes saved, the set output of the winning side was
+still rising when the self-timed return fired: the result had not changed,
+so the qualified done signal rose at once, the precharge cut the set pulse to
+a runt, and the SR latch landed in the wrong state within one 5 ns time step.
+READY now follows done through two long-channel inverters (about 1 ns), so
+the set pulse always reaches the rail before the precharge. The ten samples
+then read 19 or 20 and 35 or 36 (testmode, tt).
+
+Window comparator: false result at ff in the testmode bench
+-----------------------------------------------------------
+
+The testmode bench at ff read a lower count of 12: two strobes in the frame
+gave CMP_LO high with VCAP 120 mV above TAP_LO. At ff the winning latch node
+creeps the last few hundred millivolts down on the tail current alone, the
+set inverter's input crossed its threshold over some 40 ns, ngspice took a
+22 ns step across it, and the hold latch came out in the state that neither
+set input asked for. Three circuit changes were tried and dropped:
+
+- set inverters with an lvt PMOS, tripping near 0.7 VDD: the testmode count
+  was right, but the comparators drew 1.4 uA at ff with EN low;
+- set inverters with a strong standard PMOS over a long NMOS: 105 nA at ff
+  with EN low, and the slower regeneration let the drain overlap of the input
+  pair pull the 0.25 pF tap 14 mV down before the decision at VDD - 0.4 V, so
+  the window bench found no trip at ff;
+- an input pair of w4 l4 against that coupling: offsets of -2.6 and -3.4 mV at
+  ss and no trip inside the window bench's staircase at tt and ff.
+
+The comparator keeps kit inverters and its w16 l1 pair, and the testmode deck
+runs at trtol 2, which holds the time step short through the slow fall.

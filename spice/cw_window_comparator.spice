@@ -13,7 +13,7 @@
 XMS tail EN sink VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT sink BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* input pair, 16 um2 each for offset; gm/ID 23 at L=4 and 12 nA/um, tt table
+* input pair, 16 um2 each for offset; 16 nA/um, gm/ID about 23, tt table
 * Weak inversion keeps the channel charge that returns to C1 near 1 fC.
 XM1 p INP tail VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM2 q INN tail VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -45,12 +45,21 @@ Xnorn setp OUT VSS VSS VDD VDD held_n sky130_fd_sc_hd__nor2_1
 * An XOR of setp and setq cut the set pulse short while the latch was still
 * flipping, so each set input is qualified by the latch side it has reached.
 Xdone setp OUT setq held_n VSS VSS VDD VDD done sky130_fd_sc_hd__a22o_1
+
+* about 1 ns from done to READY, so the set pulse reaches the rail before
+* the precharge cuts it. Without it the set pulse was a runt whenever the
+* result did not change, and in some mismatch samples of the testmode bench
+* the simulated latch ended in the wrong state.
+XDN1 done_b done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDP1 done_b done VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN2 done_late done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDP2 done_late done_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * READY holds on a delayed copy of CLK, so that it cannot clear before the
 * evaluate gate has seen CLK low; a second evaluation then would see C1
 * already pulled to VDD.
 Xclkdelay CLK VSS VSS VDD VDD clk_delay sky130_fd_sc_hd__buf_1
 Xclkhold clk_delay VSS VSS VDD VDD clk_hold sky130_fd_sc_hd__buf_1
-Xready READY clk_hold done VSS VSS VDD VDD READY sky130_fd_sc_hd__a21o_1
+Xready READY clk_hold done_late VSS VSS VDD VDD READY sky130_fd_sc_hd__a21o_1
 Xevaluate READY CLK VSS VSS VDD VDD evaluate sky130_fd_sc_hd__nor2b_1
 
 .ends cw_window_comparator

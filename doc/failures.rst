@@ -151,8 +151,12 @@ The window bench at ss reported one output flip while INN was pulled to VDD.
 Its waveform showed the comparator right and the bench wrong: the
 transmission gate that returns the C1 stand-in to its common mode conducted
 too weakly near 0.87 V at ss, so the second hold strobe saw INN 53 mV above
-INP and decided low, as it should. The gate is now sixteen times wider and
-the bench reads no flip at ss.
+INP and decided low, as it should. With the gate sixteen times wider the
+bench read no flip at ss, but at ff the held levels then sat 5 to 12 mV off
+their sources and the staircase of 0.5 mV steps over 12 mV no longer straddled
+the upper comparator's trip. The gates are now w4 and the staircase takes
+1 mV steps over 24 mV; both comparators trip inside it at ss and ff (window,
+ss and ff).
 
 Wake bench wrote its comparisons to a file
 ------------------------------------------

@@ -26,7 +26,9 @@ them.
      - high
      - Switch below one shared wide-swing cascode per array, Q_x under 3 fC
      - linearity (step_first_mv, step_last_mv, qx_fc); testmode at three corners
-     - Open. Step 23.35 mV at the first pulse and 21.13 mV at the fortieth, change 9.52% (row met); Q_x 3.35 fC on the first pulse and 0.41 fC on the fortieth, over the 3 fC target (linearity, ss)
+     - Met at ss: step 22.68 mV at the first pulse and 21.11 mV at the
+       fortieth, change 6.89%; Q_x 1.82 and 0.39 fC (linearity, ss, signoff
+       run)
    * - R2
      - Hysteresis plus offset above 15.5 mV loses half-cycles of a 200 kHz
        tone sampled at 18 and 162 degrees, and WAKE rises
@@ -34,33 +36,46 @@ them.
      - Hysteresis 4 to 6 mV, offset sigma under 2 mV
      - slicer, 50 mV at 201 kHz over mismatch samples; hysteresis; wake at
        200 kHz, phase 18 degrees
-     - Hysteresis 5.25, 4.5 and 4.5 mV at tt, ss and ff (hysteresis); offset sigma 1.19 mV over 10 samples; no edge error at 50 mV and 201 kHz in 10 samples at tt (slicer). The 30-sample rows run in CI
+     - Met at tt: no edge error at 50 mV and 201 kHz and no pulse at 3 mV in
+       30 samples (slicer, signoff run); hysteresis 5.25, 4.5 and 4.5 mV at
+       tt, ss and ff (hysteresis, hand runs), now printed by the
+       slicer_hysteresis row
    * - R3
      - Hold latch loaded by the XOR captures the precharge, so a 3 mV tone
        makes pulses
      - high
      - SR latch between the StrongARM and the hold latch
      - slicer at tt, ss and ff
-     - SR latch in place; the slicer ran clean at ss and ff in two samples each (slicer, hand runs of the block's first cut). The rows' three corners run in CI
+     - SR latch in place. The slicer at ss and ff is printed by the
+       slicer_every_edge_corners and slicer_quiet_corners rows of every
+       signoff run
    * - R4
      - Sequencer and monostable at two to three times their power lines
      - high
      - Ripple counter, long-channel second inverter, power counted from VDD,
        IBIAS and the CLK pin
      - wake at tt prints each block's power beside power_uw
-     - Met at tt: 0.825 uW, of which slicer 227, monostable 112, core 79, ladder 81, sequencer 148, reference 90 and CLK pin 88 nW (wake, tt, 100 kHz). The slicer is over its 100 nW line
+     - Met at tt: 0.828 uW, of which input comparator 227, monostable 112,
+       core 82, ladder 81, sequencer 148, reference 90 and CLK pin 88 nW
+       (wake, tt, 100 kHz, signoff run). The input comparator is over its 100
+       nW line
    * - R5
      - Minimum-length reset PMOS leaks into a low VCAP at ff 85 C
      - high
      - Long reset PMOS, droop taken from VDD and from a low VCAP
      - droop at ff
-     - Met: droop 1.15 mV from VDD and 0.87 mV from a VCAP of 1.32 V, core idle 1.46 nA (droop, ff). The reset_pmos_minimum_length fault plants a standard minimum-length PMOS, which gave 84 mV in a run by hand
+     - Met: droop 0.93 mV from a VCAP of 1.41 V and -0.62 mV from VDD, core
+       idle 1.78 nA (droop, ff, signoff run). The reset_pmos_minimum_length
+       fault, a standard minimum-length PMOS, fails the droop row
    * - R6
      - Bias gate still charging when the first frame starts
      - high
      - WAKE blanked in the first frame, bias gate within 0.3 mV at 100 us
      - wake prints bias_error_mv at the start of frame 2
-     - Open: the bias gate is 0.62 mV above its settled value at the start of frame 2 at 100 kHz (0.41 mV at 40 kHz) against the 0.3 mV target (wake, tt); WAKE is blanked in frame 1
+     - Open: the bias gate is 0.62, 0.70 and 1.05 mV from its settled value
+       at the start of frame 2 at tt, ss and ff (wake, 100 kHz, signoff run),
+       against the 0.3 mV target; WAKE is blanked in frame 1 and wakes in
+       frame 2 at every corner
    * - R7
      - RST_N released on a CLK edge races the flops, and the extractor
        counted TIN where pulses were lost
@@ -68,43 +83,54 @@ them.
      - Two-flop synchroniser, release between edges, extractor rejects a TIN
        edge inside the reset
      - tests/test_counts.py; testmode prints pulses beside TIN edges
-     - Met: the extractor rejects a TIN edge inside the reset (tests/test_counts.py); 64 pulses for 64 TIN edges (testmode, tt)
+     - Met: the extractor rejects a TIN edge inside the reset
+       (tests/test_counts.py); 64 pulses for 64 TIN edges at tt, ss and ff
+       (testmode, signoff run)
    * - R8
      - Reset in phase 0 dropped one sample of 64 and moved the band edges
      - high
      - Strobe in phase 63, reset released by both comparators' READY
      - wake prints reset_to_pulse_ns
-     - Met: RESET_N rises 2.01 us before the next pulse (wake, tt, reset_to_pulse_ns)
+     - Met: the least time from RESET_N rising to a pulse is 11.5, 14.2 and
+       10.4 ns at tt, ss and ff with the 200 kHz tone (wake, signoff run)
    * - R9
      - Error budget summed past 10% and left out systematic terms
      - medium
      - Systematic terms centred by R_m and C_m, spread terms budgeted apart
      - testmode counts at three corners and over 10 samples
-     - Counts 20 and 36 at tt (testmode); corners and the 10 samples run in CI
+     - Counts 20 and 36, 19 and 35, 20 and 36 at tt, ss and ff, and 19 to 20
+       and 35 to 36 over 10 samples (testmode, signoff run)
    * - R10
      - CPU budget counted the longest run, not the whole CI set
      - medium
      - Only the wake bench simulates the whole macro
      - CI log, minutes of each run
-     - A wake run at ss with the 200 kHz tone took 15.9 minutes on one thread (signoff sim, wake, ss), the longest single run; CI prints each configuration's minutes
+     - The longest run, wake at tt with 200 kHz, took 18.2 minutes, and a
+       wake run at ss 15.9 minutes, one thread each; the whole CI took 31
+       minutes on 8 cores, with each run's minutes in its log
    * - R11
      - Linearity bench fed ideal 20 ns pulses and hid the headroom loss at ss
      - medium
      - Core driven through the real monostable
      - linearity at ss
-     - Met at ss: 9.52% (linearity, ss, through the real monostable)
+     - Met at ss: 6.89% through the real monostable (linearity, ss, signoff
+       run)
    * - R12
      - Window comparator common mode above TAP_HI at ss
      - high
      - Common mode 0.8 to 1.98 V
      - window at ss; testmode at ss
-     - Offset +1.49 and +1.20 mV at 0.8 V and VDD - 0.4 V, 52 ns to decide at 1 mV overdrive, no output flip with C1 pulled to VDD (window, ss)
+     - Offsets +0.91 and +1.50 mV at 0.8 V and VDD - 0.4 V, 51 ns to decide
+       at 1 mV overdrive, no output flip with C1 pulled to VDD (window, ss,
+       hand run); the window_hold row prints the flips at every corner
    * - R13
      - A 1 mV bias kick moves the current 3% in weak inversion
      - medium
      - Bias kick under 0.3 mV per pulse
      - linearity step_first_mv; testmode against wake counts
-     - Open: 2.26 mV of kick on the bias gate over the first pulse at ss (linearity) and 3.6 mV from the window comparators' tails as LADEN rises (window, tt); the taps read about 1.6% deeper at the normal-mode decision than in test mode (wake, tt: 366.6 and 659.8 mV)
+     - Open: 2.26 mV of kick on the bias gate over the first pulse at ss
+       (linearity, signoff run) and 3.6 mV from the window comparators' tails
+       as LADEN rises (window, tt, hand run), against the 0.3 mV target
    * - S1
      - C1 is not recharged before the first test-mode frame, so a part that
        has just run a normal frame reads half its lower count
@@ -113,7 +139,8 @@ them.
        starts at VDD in phase 0
      - testmode starts from a normal frame that leaves C1 about 200 mV down
        (vcap_before_mv, vcap_start_mv)
-     - Fixed: a normal frame leaves C1 189 mV down, and the first test-mode frame starts 0.49 mV above VDD (testmode, tt)
+     - Fixed: a normal frame leaves C1 189 mV down, and the first test-mode
+       frame starts 0.49 mV above VDD (testmode, tt, signoff run)
    * - S2
      - A 50 mV tone just below 250 kHz beats with the clock, SLICE stops for
        about 39 clocks every 0.5 ms, and a frame holds an in-band count
@@ -128,7 +155,10 @@ them.
      - high
      - LADEN high through phase 63 and the first half of phase 0
      - wake prints tap_lo_mv and tap_hi_mv at the frame-2 decision
-     - LADEN is high through phase 63 and the first half of phase 0. At the frame-2 decision the taps sit 366.6 and 659.8 mV below VDD (wake, tt, 100 kHz), against 361 and 650 mV with the ladder on for a long time
+     - LADEN is high through phase 63 and the first half of phase 0. At the
+       frame-2 decision the taps sit 366.6 and 659.8 mV below VDD (wake, tt,
+       100 kHz, signoff run), against 361 and 650 mV with the ladder on for a
+       long time
    * - A1
      - The plan's two 40-unit arrays must match to the 2% budget, and C1
        recharges the drains of a large array on every pulse (40 fC extra,
@@ -141,8 +171,9 @@ them.
        half of the clock, after the taps have settled again
      - linearity at ss; testmode taps between pulses; wake tap_lo_mv and
        tap_hi_mv
-     - Step change 9.52% at ss (linearity); taps back within 1 mV of their
-       settled values 0.8 us after a pulse (testmode, tt, run by hand)
+     - Step change 6.89% at ss (linearity, signoff run); taps back within
+       1 mV of their settled values 0.8 us after a pulse (testmode, tt, run
+       by hand)
    * - A2
      - The window comparators' tails, taken from the bias gate, kick it as
        LADEN switches them, and the ladder runs short at the decision
@@ -150,6 +181,5 @@ them.
      - Tails switched at their drains, so the mirror device's channel stays
        at ground while off
      - wake tap_lo_mv and tap_hi_mv against testmode
-     - Source switch: taps 7% short at the decision; drain switch: 1.6% deep
-       (wake, tt). Part of R13
-
+     - Source switch: taps 7% short at the decision (wake, tt, hand run);
+       drain switch: 1.6% deep (wake, tt, signoff run). Part of R13

@@ -35,9 +35,44 @@ crestwake has no feedback amplifier and no self-biased block. Its only bias is t
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/crestwake.toml` (the CI run of `make check`), on the schematic at the corners named; nothing is extracted yet. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). Mismatch samples are fixed-seed samples at tt.
 
-Figures from the schematic come from `signoff sim signoff/crestwake.toml BENCH --corner CORNER` (the bench and corner are named in each row) or from `make wake`. No block is drawn yet, so no figure is from an extracted layout. Open rows and parts not yet built are listed in signoff/pending with their reasons and best figures.
+| Row of the specification | Limit | Result | Bench, corners |
+|---|---|---|---|
+| wake_tt, wake_corners: 100 kHz, 50 mV sets WAKE by frame 2 | frame 1 or 2 | frame 2 at tt, ss and ff | wake, tt ss ff |
+| reject_tt, reject_corners: 40 and 200 kHz leave WAKE low | 0 frames | 0 at tt, ss and ff | wake, tt ss ff |
+| power at 100 kHz | at most 1.0 uW | 0.828 uW | wake, tt |
+| count_lower | 15 to 23 | 20, 19, 20 | testmode, tt ss ff |
+| count_upper | 28 to 42 | 36, 35, 36 | testmode, tt ss ff |
+| count_lower_mismatch, count_upper_mismatch | as above | 19 to 20, 35 to 36 | testmode, 10 samples |
+| count_lower_10pct, count_upper_10pct (stretch) | 17.3 to 21.1, 31.1 to 38.1 | 19 to 20, 35 to 36 | testmode, tt ss ff and samples |
+| slicer_quiet: 3 mV gives no pulse | 0 pulses | 0 in 30 samples | slicer, tt |
+| slicer_every_edge: 50 mV at 201 kHz, a pulse on every edge | 0 errors | 0 in 30 samples | slicer, tt |
+| step_linearity | under 10% | 6.89% | linearity, ss |
+| droop | under 10 mV | 0.93 mV | droop, ff |
+| model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | signoff/pending |
+
+The same run prints the project's own figures beside the rows:
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| power at 100 kHz (uW) | 0.828 | 0.685 | 1.294 | wake |
+| input comparator, monostable, core, ladder, sequencer (nW) | 227, 112, 82, 81, 148 | 177, 86, 90, 75, 109 | 358, 300, 126, 85, 214 | wake, 100 kHz |
+| reference and CLK pin (nW) | 90, 88 | 81, 67 | 99, 110 | wake, 100 kHz |
+| taps below VDD at the frame-2 decision (mV) | 367, 660 | 405, 729 | 321, 578 | wake, 100 kHz |
+| C1 drop at the frame-2 decision, 40, 100 and 200 kHz (mV) | 202, 486, 967 | 226, 558, 1113 | 184, 419, 835 | wake |
+| bias gate error at the start of frame 2 (mV) | 0.62 | 0.70 | 1.05 | wake, 100 kHz |
+| least time from RESET_N rising to a pulse (ns) | 11.5 | 14.2 | 10.4 | wake, 200 kHz |
+| step at the first and fortieth pulse (mV) | | 22.68, 21.11 | | linearity |
+| excess charge of the first and fortieth packet (fC) | | 1.82, 0.39 | | linearity |
+| droop from VDD, from a VCAP of 1.41 V (mV) | | | -0.62, 0.93 | droop |
+| PULSE count beside the TIN count | 64, 64 | 64, 64 | 64, 64 | testmode |
+| slicer pulse width (ns), 30 samples | 19.8 to 20.1 | | | slicer, 50 mV |
+| input comparator energy a clock (pJ), 30 samples | 0.45 to 0.47 | | | slicer, 50 mV |
+
+The input comparator (227 nW at tt) is over its 100 nW line in the plan's power budget; the whole macro still meets the row. The bias gate error and the bias kicks of the core are over the review's 0.3 mV targets (doc/design_review.rst, R6 and R13).
+
+Open rows and parts not yet built are listed in signoff/pending with their reasons. `make wake` runs the wake bench alone at tt with the 100 kHz tone and prints the same wake and power figures.
 
 ## Set-up and use
 

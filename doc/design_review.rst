@@ -48,7 +48,9 @@ them.
      - slicer at tt, ss and ff
      - SR latch in place. The slicer at ss and ff is printed by the
        slicer_every_edge_corners and slicer_quiet_corners rows of every
-       signoff run
+       signoff run. The hold_latch_loaded_straight fault, the hold latch fed
+       from the set output, gave 10 pulses at 3 mV in one of 30 samples
+       (slicer, tt, run by hand) and must fail slicer_quiet
    * - R4
      - Sequencer and monostable at two to three times their power lines
      - high

@@ -38,19 +38,18 @@ them.
        200 kHz, phase 18 degrees
      - Met at tt: no edge error at 50 mV and 201 kHz and no pulse at 3 mV in
        30 samples (slicer, signoff run); hysteresis 5.25, 4.5 and 4.5 mV at
-       tt, ss and ff (hysteresis, hand runs), now printed by the
-       slicer_hysteresis row
+       tt, ss and ff (slicer_hysteresis row, signoff run)
    * - R3
      - Hold latch loaded by the XOR captures the precharge, so a 3 mV tone
        makes pulses
      - high
      - SR latch between the StrongARM and the hold latch
      - slicer at tt, ss and ff
-     - SR latch in place. The slicer at ss and ff is printed by the
-       slicer_every_edge_corners and slicer_quiet_corners rows of every
-       signoff run. The hold_latch_loaded_straight fault, the hold latch fed
-       from the set output, gave 10 pulses at 3 mV in one of 30 samples
-       (slicer, tt, run by hand) and must fail slicer_quiet
+     - Met: the nominal slicer gives no pulse at 3 mV and no lost edge at 50
+       mV at tt, ss and ff (slicer_quiet_corners and
+       slicer_every_edge_corners rows, signoff run). The
+       hold_latch_loaded_straight fault, the hold latch fed from the set
+       output, fails slicer_quiet (10 pulses at 3 mV in one of 30 samples)
    * - R4
      - Sequencer and monostable at two to three times their power lines
      - high
@@ -107,9 +106,10 @@ them.
      - medium
      - Only the wake bench simulates the whole macro
      - CI log, minutes of each run
-     - The longest run, wake at tt with 200 kHz, took 18.2 minutes, and a
-       wake run at ss 15.9 minutes, one thread each; the whole CI took 31
-       minutes on 8 cores, with each run's minutes in its log
+     - The longest run, wake at tt with 200 kHz, took 14.0 minutes and the
+       wake runs at ss 11.6 to 13.4 minutes, one thread each; the whole CI
+       took 33 minutes on 8 cores, with each run's minutes in its log (CI
+       run)
    * - R11
      - Linearity bench fed ideal 20 ns pulses and hid the headroom loss at ss
      - medium
@@ -124,7 +124,7 @@ them.
      - window at ss; testmode at ss
      - Offsets +0.91 and +1.50 mV at 0.8 V and VDD - 0.4 V, 51 ns to decide
        at 1 mV overdrive, no output flip with C1 pulled to VDD (window, ss,
-       hand run); the window_hold row prints the flips at every corner
+       signoff run); no flip at tt and ff either (window_hold row)
    * - R13
      - A 1 mV bias kick moves the current 3% in weak inversion
      - medium

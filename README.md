@@ -35,7 +35,7 @@ crestwake has no feedback amplifier and no self-biased block. Its only bias is t
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/crestwake.toml` (the CI run of `make check`), on the schematic at the corners named; nothing is extracted yet. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). Mismatch samples are fixed-seed samples at tt.
+Every figure below comes from one whole `signoff run signoff/crestwake.toml` (the CI run of `make check`, 33 minutes on 8 cores), on the schematic at the corners named; nothing is extracted yet. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). Mismatch samples are fixed-seed samples at tt.
 
 | Row of the specification | Limit | Result | Bench, corners |
 |---|---|---|---|
@@ -51,6 +51,8 @@ Every figure below comes from one whole `signoff run signoff/crestwake.toml` (th
 | step_linearity | under 10% | 6.89% | linearity, ss |
 | droop | under 10 mV | 0.93 mV | droop, ff |
 | model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | signoff/pending |
+
+The project's own stretch rows print, at every corner, the nominal slicer (no pulse at 3 mV and no lost edge at 50 mV at tt, ss and ff), the input comparator's hysteresis (5.25, 4.5 and 4.5 mV) and the window comparators' output flips while C1 is reset (none). The window bench reads offsets of +1.15 and +0.96 mV at tt, +0.91 and +1.50 mV at ss and +0.61 and +0.09 mV at ff for the lower (0.8 V) and upper (VDD - 0.4 V) common mode, and 61, 51 and 96 ns to decide at 1 mV overdrive.
 
 The same run prints the project's own figures beside the rows:
 

@@ -97,7 +97,7 @@ XC10 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 CWV VCAP VSS 5f
 
 * reset, hvt against the off-state leakage into a low VCAP
-* (5 fA at ff, VCAP 0.9 V low); 25 kOhm on at ss, tau 50 ns with C1
+* (1.2 pA at ff with VCAP 0.9 V low); 25 kOhm on at ss, tau 50 ns with C1
 XRS VCAP RESET_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
 XRG RESET_REQ ready_lo ready_hi RESET_HOLD VSS VSS VDD VDD RESET_N sky130_fd_sc_hd__a31oi_1
 

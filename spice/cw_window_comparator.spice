@@ -14,7 +14,7 @@ XMS tail EN sink VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMT sink BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input pair, 16 um2 each for offset; 16 nA/um, gm/ID about 23, tt table
-* Weak inversion keeps the channel charge that returns to C1 near 1 fC.
+* Weak inversion keeps the charge that the pair takes from C1 near 5 fC.
 XM1 p INP tail VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM2 q INN tail VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

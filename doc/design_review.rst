@@ -106,10 +106,11 @@ them.
      - medium
      - Only the wake bench simulates the whole macro
      - CI log, minutes of each run
-     - The longest run, wake at tt with 200 kHz, took 14.0 minutes and the
-       wake runs at ss 11.6 to 13.4 minutes, one thread each; the whole CI
-       took 33 minutes on 8 cores, with each run's minutes in its log (CI
-       run)
+     - The longest runs, wake at ff and tt with 200 kHz, took 11.2 minutes
+       and the wake runs at ss 8.7 to 11.0 minutes, one thread each; the
+       whole CI took 29 minutes on 8 cores, with each run's minutes in its
+       log (CI run). An earlier CI run of the same circuits on a busier
+       machine took 33 minutes, its longest run 14.0
    * - R11
      - Linearity bench fed ideal 20 ns pulses and hid the headroom loss at ss
      - medium

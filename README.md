@@ -35,7 +35,7 @@ crestwake has no feedback amplifier and no self-biased block. Its only bias is t
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/crestwake.toml` (the CI run of `make check`, 33 minutes on 8 cores), on the schematic at the corners named; nothing is extracted yet. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). Mismatch samples are fixed-seed samples at tt.
+Every figure below comes from one whole `signoff run signoff/crestwake.toml` (the CI run of `make check`, 29 minutes on 8 cores), on the schematic at the corners named; nothing is extracted yet. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). Mismatch samples are fixed-seed samples at tt.
 
 | Row of the specification | Limit | Result | Bench, corners |
 |---|---|---|---|

@@ -109,8 +109,8 @@ them.
      - The longest runs, wake at ff and tt with 200 kHz, took 11.2 minutes
        and the wake runs at ss 8.7 to 11.0 minutes, one thread each; the
        whole CI took 29 minutes on 8 cores, with each run's minutes in its
-       log (CI run). An earlier CI run of the same circuits on a busier
-       machine took 33 minutes, its longest run 14.0
+       log (CI run). An earlier CI run of the same circuits took 33
+       minutes, its longest run 14.0
    * - R11
      - Linearity bench fed ideal 20 ns pulses and hid the headroom loss at ss
      - medium

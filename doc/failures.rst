@@ -128,7 +128,11 @@ at 10 pulses. The packets alternated between 17.7 and 14.9 mV: with the
 default charge tolerance of 10 fC, a 40 fC packet was integrated coarsely.
 The testmode and linearity decks set chgtol to 1 fC. The steps then read
 19.07 to 18.75 mV and the false trip was gone (runs by hand of the testmode
-deck at tt).
+deck at tt). The testmode deck's time step had been raised from
+2 ns to 20 ns to shorten the run, which lets ngspice take steps as long as a
+pulse; a maximum step of 2 ns also gave clean packets but doubled the run
+time (4.6 against 2.3 minutes by hand), so the deck keeps the 20 ns step with
+the tighter charge tolerance.
 
 Ladder current low at the normal-mode decision
 ----------------------------------------------

@@ -39,9 +39,10 @@ Xnorq setq held_n VSS VSS VDD VDD OUT sky130_fd_sc_hd__nor2_1
 Xnorn setp OUT VSS VSS VDD VDD held_n sky130_fd_sc_hd__nor2_1
 
 * self-timed return
-* READY is set once the hold latch has taken the decision, and held until CLK
-* falls. It ends the evaluation at once, so the pair hands its charge back to
-* C1 before the core's reset of C1 starts rather than as the reset ends.
+* READY is set once the hold latch has taken the decision, and held until the
+* delayed CLK falls. It ends the evaluation about 1 ns later, so the pair hands
+* its charge back to C1 before the core's reset of C1 starts rather than as
+* the reset ends.
 * An XOR of setp and setq cut the set pulse short while the latch was still
 * flipping, so each set input is qualified by the latch side it has reached.
 Xdone setp OUT setq held_n VSS VSS VDD VDD done sky130_fd_sc_hd__a22o_1
@@ -54,6 +55,7 @@ XDN1 done_b done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd
 XDP1 done_b done VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDN2 done_late done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP2 done_late done_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * READY holds on a delayed copy of CLK, so that it cannot clear before the
 * evaluate gate has seen CLK low; a second evaluation then would see C1
 * already pulled to VDD.

@@ -38,11 +38,73 @@ check: rtl sizing test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# each block's shortest bench at the crossings of the specification's ranges,
+# run by hand and never by CI; the table goes to doc/crossings.rst
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ss_hv ff_lv ss_rc_low ff_rc_high
+CROSSING_BENCHES := hysteresis slicer window linearity droop testmode
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)_$(corner).status))
+
+# what each bench simulates
+crossing_core := spice/cw_core.spice spice/cw_window_comparator.spice spice/cw_ladder.spice spice/cw_monostable.spice
+crossing_hysteresis := benches/hysteresis.sp spice/cw_input_comparator.spice
+crossing_slicer := benches/slicer.sp spice/cw_input_comparator.spice spice/cw_monostable.spice
+crossing_window := benches/window_comparator.sp spice/cw_window_comparator.spice
+crossing_linearity := benches/linearity.sp $(crossing_core)
+crossing_droop := benches/droop.sp $(crossing_core)
+crossing_testmode := benches/testmode.sp $(crossing_core) crestwake/counts.py
+crossing_slicer_at := --at amp=50e-3
+
+.PHONY: crossings
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) scripts/crossings_table.py --runs build/crossings --out doc/crossings.rst
+
+# A run that fails still writes its exit status, so that the table shows the
+# failure and the table script exits non-zero. The status is dated from the
+# start of the run, so that a source edited during the run makes it stale.
+define crossing_run
+build/crossings/$(1)_$(2).status: $(CROSSINGS) $$(crossing_$(1))
+	@mkdir -p build/crossings
+	start=$$$$(date +@%s.%N); \
+	$(SIGNOFF) sim $(CROSSINGS) $(1) --corner $(2) $$(crossing_$(1)_at) --out build/crossings/$(1)_$(2) \
+		> build/crossings/$(1)_$(2).log 2>&1; \
+	echo $$$$? > $$@; touch -d $$$$start $$@
+endef
+$(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(eval $(call crossing_run,$(bench),$(corner)))))
+
+# core layout: the kit's device generators in Magic, then placing and wiring in
+# layout/core.py; the window comparator comes from its own rule
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+layout: build/layout/cw_core.gds
+
+build/layout/cw_core_devices.gds: layout/devices.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/devices.tcl > devices.log 2>&1
+	test -s $@
+
+build/layout/cw_core.gds: layout/core.py build/layout/cw_core_devices.gds build/layout/cw_window_comparator.gds
+	$(PYTHON) layout/core.py --devices build/layout/cw_core_devices.gds \
+		--comparator build/layout/cw_window_comparator.gds --out $@
+
+layout-png: doc/plots/core_layout.png
+
+doc/plots/core_layout.png: build/layout/cw_core.gds layout/core_png.py
+	mkdir -p doc/plots
+	klayout -zz -r layout/core_png.py -rd gds=$< -rd png=$@
+
+# window comparator layout, drawn from layers with the kit cells placed flat
+build/layout/cw_window_comparator.gds: layout/window_comparator.py
+	mkdir -p build/layout
+	$(PYTHON) layout/window_comparator.py $@
 
 clean:
 	rm -rf build

@@ -130,19 +130,28 @@ let before = release - 0.5e-6
 meas tran i_ladder find i(vlad) at=$&before
 let i0_ua = abs(i_ladder) * 1e6
 
-* pulses 1, 2, 39 and 40, and the width of the first and last
+* pulses 1, 2, 3, 39 and 40
 meas tran rise1 when v(pulse)=$&vh rise=1 td=$&release
 meas tran fall1 when v(pulse)=$&vh fall=1 td=$&release
 meas tran rise2 when v(pulse)=$&vh rise=2 td=$&release
+meas tran fall2 when v(pulse)=$&vh fall=2 td=$&release
+meas tran rise3 when v(pulse)=$&vh rise=3 td=$&release
 meas tran rise39 when v(pulse)=$&vh rise=39 td=$&release
+meas tran fall39 when v(pulse)=$&vh fall=39 td=$&release
 meas tran rise40 when v(pulse)=$&vh rise=40 td=$&release
 meas tran fall40 when v(pulse)=$&vh fall=40 td=$&release
+
+* VCAP 50 ns before each pulse, and where a 41st would have started
 let t1 = rise1 - 50e-9
 let t2 = rise2 - 50e-9
+let t3 = rise3 - 50e-9
+let t39 = rise39 - 50e-9
 let t40 = rise40 - 50e-9
 let t41 = rise40 + (rise40 - rise39) - 50e-9
 meas tran v1 find v(vcap) at=$&t1
 meas tran v2 find v(vcap) at=$&t2
+meas tran v3 find v(vcap) at=$&t3
+meas tran v39 find v(vcap) at=$&t39
 meas tran v40 find v(vcap) at=$&t40
 meas tran v41 find v(vcap) at=$&t41
 
@@ -151,6 +160,16 @@ let step_last_mv = (v40 - v41) * 1000
 let step_change_pct = abs(step_last_mv - step_first_mv) / step_first_mv * 100
 let width_first_ns = (fall1 - rise1) * 1e9
 let width_last_ns = (fall40 - rise40) * 1e9
+
+* Pulse 1 follows a rising edge and pulse 40 a falling one, so the change
+* above carries the monostable's rise and fall asymmetry. Odd pulses against
+* odd and even against even leave it out.
+let step_second_mv = (v2 - v3) * 1000
+let step_39_mv = (v39 - v40) * 1000
+let step_change_odd_pct = abs(step_39_mv - step_first_mv) / step_first_mv * 100
+let step_change_even_pct = abs(step_last_mv - step_second_mv) / step_second_mv * 100
+let width_second_ns = (fall2 - rise2) * 1e9
+let width_39_ns = (fall39 - rise39) * 1e9
 
 * excess charge: the measured packet less the ladder copy of I0 over the pulse width
 let qx_fc = (c1_pf * step_first_mv - i0_ua * width_first_ns)
@@ -164,6 +183,7 @@ meas tran bias_min min v(ibias) from=$&t1 to=$&t1end
 let bias_kick_mv = max(abs(bias_max - bias_before), abs(bias_before - bias_min)) * 1000
 
 print step_change_pct step_first_mv step_last_mv qx_fc qx_last_fc width_first_ns width_last_ns i0_ua c1_pf bias_kick_mv
+print step_change_odd_pct step_change_even_pct step_second_mv step_39_mv width_second_ns width_39_ns
 .endc
 
 .end

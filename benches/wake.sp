@@ -41,10 +41,14 @@ XLWAKE wake vss vss vdd vdd wake_buf sky130_fd_sc_hd__buf_1
 XLLO cmp_lo vss vss vdd vdd lo_buf sky130_fd_sc_hd__buf_1
 XLHI cmp_hi vss vss vdd vdd hi_buf sky130_fd_sc_hd__buf_1
 
-.save v(vdd) v(ibias) v(wake) v(xdut.strobe) v(xdut.pulse) v(xdut.reset_n) v(xdut.vcap) v(xdut.tap_lo) v(xdut.tap_hi)
+.save v(vdd) v(ibias) v(wake) v(xdut.win_lo) v(xdut.win_hi) v(xdut.strobe) v(xdut.pulse) v(xdut.reset_n) v(xdut.vcap) v(xdut.tap_lo) v(xdut.tap_hi)
 + i(vvdd) i(vclksup) @r.xdut.rvslice[i] @r.xdut.rvmono[i] @r.xdut.rvcore[i] @r.xdut.rvladder[i] @r.xdut.rvseq[i]
 
-.tran 20n 292u
+* trtol 2 as in the test-mode bench: at the default the upper window
+* comparator latched the wrong way within one 3 ns step in some runs. The
+* 200 ns maximum step only lengthens the steps between clock edges.
+.option trtol=2
+.tran 20n 292u 0 200n
 
 .control
 run
@@ -107,6 +111,14 @@ let vcap_drop_mv = (supply - vcap_end) * 1000
 print tap_lo_mv
 print tap_hi_mv
 print vcap_drop_mv
+
+* window comparator results held from the frame-2 decision
+meas tran win_lo_level find v(xdut.win_lo) at=$&frame2_end
+meas tran win_hi_level find v(xdut.win_hi) at=$&frame2_end
+let win_lo_frame2 = win_lo_level gt vh
+let win_hi_frame2 = win_hi_level gt vh
+print win_lo_frame2
+print win_hi_frame2
 
 * least time from RESET_N rising to the next pulse
 meas tran release1 when v(xdut.reset_n)=$&vh rise=1

@@ -8,7 +8,8 @@ Runs are ``signoff sim`` runs of signoff/crestwake.toml at the corner named,
 on the schematic, unless said otherwise. A second reading of the plan, made
 later, added S1 to S3. The time-shared mirror and the window comparators' biased tails
 changed the plan after it was reviewed, and A1 and A2 keep what was found on
-them.
+them. A review of the first whole circuit added D1 to D7, and the runs at the
+crossings of the specification's ranges added C1 to C3.
 
 .. list-table::
    :header-rows: 1
@@ -186,3 +187,96 @@ them.
      - wake tap_lo_mv and tap_hi_mv against testmode
      - Source switch: taps 7% short at the decision (wake, tt, hand run);
        drain switch: 1.6% deep (wake, tt, signoff run). Part of R13
+   * - D1
+     - In the whole macro at tt an 80 kHz tone never set WAKE: at the top of
+       its common-mode range the lower window comparator's latch bottomed out
+       near 0.8 V, a pair's source voltage, and its outputs dwelt at the
+       buffers' threshold
+     - high
+     - Once a latch node has fallen an hvt PMOS threshold, the latch is
+       detached from the input pair and a second NMOS pair pulls it to ground,
+       so the pair's tail never moves and nothing is kicked into the taps or
+       C1. The wake deck runs at trtol 2: at the default the upper comparator
+       latched the wrong way within one 3 ns step
+     - wake_80k_tt row; normal bench (count rows at every corner); window;
+       wake at 80 kHz with trtol halved
+     - See the results table of the README (signoff run). By hand, on the
+       schematic at tt with 80 kHz: frame 2 with the deck's trtol 2 at 20 ns
+       and at 200 ns of maximum step, and with trtol 1 (the step through the
+       strobe cut further); WIN_HI low in all three. The window bench reads
+       offsets of +2.15 and +0.95 mV at tt, +1.91 and +1.50 mV at ss and +0.61
+       and -0.91 mV at ff (window, signoff sim, schematic)
+   * - D2
+     - A 200 kHz, 12 mV tone loses half-cycles and gives an in-band count
+     - high
+     - Frame guard in the sequencer, with the logic bench
+     - wake at 200 kHz, 12 mV; logic bench
+     - Open, in signoff/pending (review_d2_weak_tone)
+   * - D3
+     - A 150 kHz tone that starts inside a frame gives an in-band count
+     - high
+     - Guard on tones present through the whole frame, with the logic bench
+     - wake with a gated 150 kHz tone; logic bench
+     - Open, in signoff/pending (review_d3_gated_tone)
+   * - D4
+     - The 200 kHz reject case is decided by the beat guard, so no normal-mode
+       run tested the upper comparator
+     - medium
+     - A 150 kHz, 50 mV reject case at every corner; the wake bench prints
+       WIN_LO and WIN_HI at the frame-2 decision
+     - reject_150k_corners row; win_hi_frame2 in every wake run
+     - See the results table of the README (signoff run)
+   * - D5
+     - Test mode holds the array drain up through the ladder path and normal
+       mode lets it collapse, so the two modes take different packets
+     - medium
+     - Not redesigned: giving test mode the collapsed drain would need LADEN
+       low across each tester edge, which leaves the taps too little time to
+       settle before the strobe in the same clock. The normal bench counts the
+       same part in both timings and prints the count and step differences
+     - normal_count_lower_agreement and normal_count_upper_agreement rows
+     - Open as a review target (signoff/pending, review_d5_mirror_state);
+       the count rows are in the README's results table
+   * - D6
+     - Pulse 1 of the linearity bench follows a rising edge and pulse 40 a
+       falling one, so the step change mixes in the monostable's asymmetry
+     - medium
+     - The row stays as written; the bench also prints the four pulse widths
+       and the same-polarity changes (1 against 39, 2 against 40)
+     - linearity at ss
+     - On the schematic at ss: 6.87% first to fortieth, 2.83% odd and 4.88%
+       even; pulses 25.8 ns after a rising edge and 24.7 ns after a falling
+       one (linearity, signoff sim)
+   * - D7
+     - CI's time rests on the whole-macro wake runs
+     - medium
+     - The wake deck takes steps of up to 200 ns between clock edges, which
+       saves about a tenth of each run, but it now needs trtol 2, which costs
+       more, and four wake runs were added
+     - CI log, minutes of each run
+     - Open: the sum of run minutes grew (signoff/pending,
+       review_d7_wake_minutes)
+   * - C1
+     - At ss, 1.98 V, -20 C and at ff, 1.62 V, 85 C the step changes by 12.96
+       and 14.20% from pulse 1 to pulse 40
+     - medium
+     - Not mended yet: the monostable's sense trip sits at 0.473 and 0.528 VDD
+       there, so rising and falling pulses differ by 13 and 16%; the
+       same-polarity changes are 1.2 to 4.5%
+     - make crossings (doc/crossings.rst)
+     - Open (signoff/pending, crossing_linearity_ss_hv and
+       crossing_linearity_ff_lv)
+   * - C2
+     - At ss, 1.98 V, -20 C the input comparator's hysteresis is 3.5 mV
+     - low
+     - Not mended yet: the hysteresis falls as the supply rises; the slicer
+       still gives a pulse on every edge at 50 mV there
+     - make crossings
+     - Open (signoff/pending, crossing_hysteresis_ss_hv)
+   * - C3
+     - Every other block and bench at the four crossings
+     - medium
+     - None needed
+     - make crossings
+     - Met: slicer, window, droop and the test-mode counts at all four
+       crossings (doc/crossings.rst)

@@ -204,3 +204,80 @@ set input asked for. Three circuit changes were tried and dropped:
 
 The comparator keeps kit inverters and its w16 l1 pair, and the testmode deck
 runs at trtol 2, which holds the time step short through the slow fall.
+
+Window comparator bottomed out at the top of its common-mode range
+--------------------------------------------------------------------
+
+With the taps near VDD - 0.38 V the input pair's sources sit about 0.8 V up,
+the tail sinks only 0.5 uA, and the latch could pull its falling node no lower
+than the pair's drain. In the whole macro at tt the falling node stopped near
+0.8 V, its buffer's output near 0.5 V, and an 80 kHz tone never set WAKE. The
+latch is now detached from the pair by two series switches once either node
+has fallen a PMOS threshold, and a second cross-coupled NMOS pair, enabled by
+that detector, pulls it to ground. The pair's tail does not move, so the taps
+and C1 see no added kick (comparator alone, tt, ss and ff, run by hand).
+
+Decision detector loaded one side of the latch
+----------------------------------------------
+
+The first detector was a NAND of the two latch nodes with a long series
+pull-down, whose gates loaded the two nodes unequally. At ff and VDD - 0.32 V
+it decided a 5 mV input the wrong way (comparator alone, run by hand). Two
+small PMOS, one on each node, with a dynamic output reset by the precharge,
+load both sides alike.
+
+Decision detector fired before the tap recovered
+------------------------------------------------
+
+With standard-threshold detector PMOS the window bench read -5.9 mV of offset
+at ff for the VDD - 0.4 V common mode, against +0.09 mV before the change. At
+ff the detector fired after the latch nodes had fallen only 0.35 V, while the
+0.25 pF tap was still down from the pair's kickback. hvt devices fire 0.5 to
+0.8 V down, and the window bench then read +0.61 and -0.91 mV at ff.
+
+Wake bench decided the upper comparator by its time step
+--------------------------------------------------------
+
+At the default trtol the upper comparator in the 80 kHz wake run at tt went
+high within one 3 ns step with C1 270 mV above TAP_HI, and WAKE stayed low; with
+a 50 ns maximum step the same run woke in frame 2 and with 100 ns it did not.
+The wake deck now runs at trtol 2, as the test-mode deck does, and woke in
+frame 2 with WIN_HI low at 20 and 200 ns of maximum step and at trtol 1
+(schematic, tt, runs by hand). A 200 ns maximum step at the default trtol also
+let the ripple counter skip four phases.
+
+Core layout: implant spacing between mirror units
+-------------------------------------------------
+
+Each generated mirror unit brought its own N+ implant, and at a 2 um pitch the
+gaps were 0.17 um, which broke the implant spacing rule about 50 times. One
+implant strip is now drawn along each row, and one over each switch and
+cascode pair.
+
+Core layout: small contacts and narrow metal
+--------------------------------------------
+
+The generator's inner gate contact on the 0.42/0.15 switch had 0.067 um2 of
+met1, under the 0.083 um2 minimum, and is grown inside the column cell. The
+IBIAS met4 overlapped XCB's top plate by 0.16 um, which left a strip too narrow
+for met4, and a wider landing now joins the plate. Two READY lines came 0.13 um
+apart on met2, and ready_lo now takes its own track.
+
+Window comparator layout: split nets and notches
+------------------------------------------------
+
+LVS first showed p and q each as two nets, because the metal stripes above the
+pair started 0.1 um above the contact stripes; they now overlap. The first
+clean LVS had tie contacts too close to strap ends and met1 notches under
+0.14 um where thin wires met pin pads; these were moved or widened. Two copies
+mirrored about their inner edge first had their VSS trunks 0.1 um apart, and
+both now run out to the edge.
+
+Array drain wiring larger than estimated
+----------------------------------------
+
+The extracted array drain carries about 18 fF of wiring against the 2 fF that
+the schematic estimated, most of it the array's own rail to VSS and IBIAS.
+Narrowing the met2 rail took it only from 19.7 to 18.2 fF. The drawn units do
+not share diffusion, so each drain extracts 0.145 um2 against 0.0725 in the
+schematic.

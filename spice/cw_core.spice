@@ -55,7 +55,6 @@ XU37 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 p
 XU38 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
 XU39 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
 XU40 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-CWD drain VSS 2f
 
 * steering, the packet has priority over the ladder
 XSC drain PULSE source_c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -81,7 +80,6 @@ XRF9 filter8 filter9 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
 XRF10 filter9 cascode VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
 XCF cascode VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1
-CWB IBIAS VSS 5f
 
 * C1, 10 units of 200 fF, the monostable's C_m unit
 XC1 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -94,7 +92,6 @@ XC7 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XC8 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XC9 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XC10 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-CWV VCAP VSS 5f
 
 * reset, hvt against the off-state leakage into a low VCAP
 * (1.2 pA at ff with VCAP 0.9 V low); 25 kOhm on at ss, tau 50 ns with C1

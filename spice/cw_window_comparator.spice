@@ -19,8 +19,36 @@ XM1 p INP tail VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=
 XM2 q INN tail VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * regenerative latch
-XM3 xp xq p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4 xq xp q VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3 xp xq p_latch VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 xq xp q_latch VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The pair's sources sit a gate-source voltage below the inputs, about 0.8 V
+* at the top of the common-mode range, and the tail sinks only 0.5 uA, so
+* through the pair the latch bottoms out near 0.8 V and its outputs dwell at
+* the buffers' threshold. Once either latch node has fallen a PMOS threshold
+* the latch is detached from the pair and a second NMOS pair pulls it to
+* ground. The pair's tail never moves, so nothing is kicked into the taps or
+* into C1, which the other comparator may still be reading.
+XI1 p_latch detach p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2 q_latch detach q VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11 xp xq pull VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM12 xq xp pull VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM13 pull evaluate pull_on VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM14 pull_on fire VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* decision detector, dynamic
+* One small PMOS on each latch node keeps the load equal on both sides; a NAND
+* with a ratioed pull-down loaded them unequally and gave 5 mV of offset at ff.
+* hvt, so that it fires only once a latch node is 0.5 to 0.8 V down. With
+* standard PMOS it fired at ff before the tap had recovered from the pair's
+* kickback, and the offset at VDD - 0.4 V common mode was -5.9 mV.
+XD1 fire xp VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD2 fire xq VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD3 fire evaluate_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD4 evaluate_b evaluate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD5 evaluate_b evaluate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD6 detach fire VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD7 detach fire VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM5 xp xq VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6 xq xp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -26,17 +26,17 @@ sizing:
 	$(PYTHON) -m crestwake.sizing --out build/sizing
 
 # main job: whole macro, 100 kHz tone, typical corner
-wake: rtl
+wake: rtl layout
 	$(SIGNOFF) sim signoff/crestwake.toml wake --corner tt --at fin=100e3 --out build/work/wake
 
-wake-ss: rtl
+wake-ss: rtl layout
 	$(SIGNOFF) sim signoff/crestwake.toml wake --corner ss --at fin=200e3 --out build/work/wake_ss
 
 # tests, then every configuration in signoff/, whole
 check: rtl sizing test signoff
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: | $(VENV_PYTHON)
+	$(VENV_PYTHON) -m pytest -q tests
 
 signoff: rtl layout
 	@status=0; for config in signoff/*.toml; do \
@@ -82,6 +82,14 @@ $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(eval 
 # layout/core.py; the window comparator comes from its own rule
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# the layout scripts and the tests need gdstk and pytest, so they run in the
+# project's venv, which .ci/run makes and which make makes on a fresh machine
+VENV_PYTHON := .venv/bin/python
+
+$(VENV_PYTHON):
+	python3 -m venv .venv
+	$(VENV_PYTHON) -m pip install -q -r requirements.txt
+
 .PHONY: layout layout-png
 layout: build/layout/cw_core.gds
 
@@ -91,8 +99,8 @@ build/layout/cw_core_devices.gds: layout/devices.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/devices.tcl > devices.log 2>&1
 	test -s $@
 
-build/layout/cw_core.gds: layout/core.py build/layout/cw_core_devices.gds build/layout/cw_window_comparator.gds
-	$(PYTHON) layout/core.py --devices build/layout/cw_core_devices.gds \
+build/layout/cw_core.gds: layout/core.py build/layout/cw_core_devices.gds build/layout/cw_window_comparator.gds | $(VENV_PYTHON)
+	$(VENV_PYTHON) layout/core.py --devices build/layout/cw_core_devices.gds \
 		--comparator build/layout/cw_window_comparator.gds --out $@
 
 layout-png: doc/plots/core_layout.png
@@ -102,9 +110,9 @@ doc/plots/core_layout.png: build/layout/cw_core.gds layout/core_png.py
 	klayout -zz -r layout/core_png.py -rd gds=$< -rd png=$@
 
 # window comparator layout, drawn from layers with the kit cells placed flat
-build/layout/cw_window_comparator.gds: layout/window_comparator.py
+build/layout/cw_window_comparator.gds: layout/window_comparator.py | $(VENV_PYTHON)
 	mkdir -p build/layout
-	$(PYTHON) layout/window_comparator.py $@
+	$(VENV_PYTHON) layout/window_comparator.py $@
 
 clean:
 	rm -rf build

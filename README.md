@@ -18,6 +18,8 @@ IBIAS --> [cw_core] reference -- 40-unit array --+-- switch -- cascode -- VCAP (
 
 One array of 40 mirror units serves both paths in turn: it feeds C1 while PULSE is high and the ladder while LADEN is high, with the packet taking priority. The packet and the thresholds therefore come from the same transistors. The lower threshold sits (R1/R_m)(C1/C_m)/ln 2 = 19.2 packets below VDD and the upper one 34.6 packets below, and process, temperature and the absolute bias current cancel.
 
+Each window comparator is a StrongARM latch whose tail is mirrored from the bias gate and turned on by LADEN a microsecond before the strobe, so the charge that the input pair takes from C1 and the taps has settled before the decision. At the top of the common-mode range the pair's sources sit about 0.8 V up, which is as far as the latch could pull through them. Once either latch node has fallen an hvt PMOS threshold, the latch is detached from the pair and a second NMOS pair pulls it to ground, so the outputs reach full levels without moving the pair's tail.
+
 crestwake has no feedback amplifier and no self-biased block. Its only bias is the 50 nA reference current into IBIAS, and the wake bench prints how far the bias gate still is from its final value at the start of the second frame.
 
 ## Pins
@@ -78,7 +80,7 @@ Open rows and parts not yet built are listed in signoff/pending with their reaso
 
 ## Set-up and use
 
-The project needs ngspice, yosys (with read_slang built in), Python 3 and the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice, yosys (with read_slang built in), Magic, netgen, KLayout, Python 3 with gdstk (from requirements.txt) and the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine two commands do all of the set-up:
 

@@ -1,6 +1,19 @@
 # crestwake build and checks
 
 PYTHON ?= python3
+.DEFAULT_GOAL := all
+
+# the layout scripts and the tests need gdstk and pytest, so they run in the
+# project's venv, which .ci/run makes and which make makes on a fresh machine
+VENV_PYTHON := .venv/bin/python
+
+.PHONY: venv
+venv: $(VENV_PYTHON)
+
+$(VENV_PYTHON):
+	python3 -m venv .venv
+	$(VENV_PYTHON) -m pip install -q -r requirements.txt
+
 SIGNOFF ?= signoff
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -82,13 +95,6 @@ $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(eval 
 # layout/core.py; the window comparator comes from its own rule
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# the layout scripts and the tests need gdstk and pytest, so they run in the
-# project's venv, which .ci/run makes and which make makes on a fresh machine
-VENV_PYTHON := .venv/bin/python
-
-$(VENV_PYTHON):
-	python3 -m venv .venv
-	$(VENV_PYTHON) -m pip install -q -r requirements.txt
 
 .PHONY: layout layout-png
 layout: build/layout/cw_core.gds

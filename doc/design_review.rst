@@ -201,9 +201,10 @@ crossings of the specification's ranges added C1 to C3.
      - wake_80k_tt row; normal bench (count rows at every corner); window;
        wake at 80 kHz with trtol halved
      - See the results table of the README (signoff run). By hand, on the
-       schematic at tt with 80 kHz: frame 2 with the deck's trtol 2 at 20 ns
-       and at 200 ns of maximum step, and with trtol 1 (the step through the
-       strobe cut further); WIN_HI low in all three. The window bench reads
+       schematic at tt with 80 kHz: frame 2 and WIN_HI low with the deck's
+       trtol 2 and with trtol 1, which cuts the step through the strobe
+       further (signoff sim of the wake deck and of a copy at trtol 1). The
+       window bench reads
        offsets of +2.15 and +0.95 mV at tt, +1.91 and +1.50 mV at ss and +0.61
        and -0.91 mV at ff (window, signoff sim, schematic)
    * - D2
@@ -235,8 +236,12 @@ crossings of the specification's ranges added C1 to C3.
        settle before the strobe in the same clock. The normal bench counts the
        same part in both timings and prints the count and step differences
      - normal_count_lower_agreement and normal_count_upper_agreement rows
-     - Open as a review target (signoff/pending, review_d5_mirror_state);
-       the count rows are in the README's results table
+     - Open as a review target (signoff/pending, review_d5_mirror_state).
+       With the core extracted the normal-mode counts less the test-mode ones
+       are 1 and 1 at tt, 0 and 0 at ss, 1 and 2 at ff (normal, CI run); the
+       upper row misses at ff and is listed. The differences have the opposite
+       sign to the drain refill, which points at the bench's tail switching
+       once a pulse rather than at the packets
    * - D6
      - Pulse 1 of the linearity bench follows a rising edge and pulse 40 a
        falling one, so the step change mixes in the monostable's asymmetry
@@ -244,9 +249,10 @@ crossings of the specification's ranges added C1 to C3.
      - The row stays as written; the bench also prints the four pulse widths
        and the same-polarity changes (1 against 39, 2 against 40)
      - linearity at ss
-     - On the schematic at ss: 6.87% first to fortieth, 2.83% odd and 4.88%
-       even; pulses 25.8 ns after a rising edge and 24.7 ns after a falling
-       one (linearity, signoff sim)
+     - With the core extracted at ss: 5.80% first to fortieth, 1.73% odd and
+       4.49% even; pulses 25.8 ns after a rising edge and 24.7 ns after a
+       falling one (linearity, CI run). On the schematic 6.87, 2.83 and 4.88%
+       (signoff sim)
    * - D7
      - CI's time rests on the whole-macro wake runs
      - medium
@@ -254,8 +260,9 @@ crossings of the specification's ranges added C1 to C3.
        saves about a tenth of each run, but it now needs trtol 2, which costs
        more, and four wake runs were added
      - CI log, minutes of each run
-     - Open: the sum of run minutes grew (signoff/pending,
-       review_d7_wake_minutes)
+     - Open: the CI run took 75 minutes on 8 cores, 491.6 run minutes in 137
+       runs, the longest a wake run of 28.1 minutes with the core extracted
+       (signoff/pending, review_d7_wake_minutes)
    * - C1
      - At ss, 1.98 V, -20 C and at ff, 1.62 V, 85 C the step changes by 12.96
        and 14.20% from pulse 1 to pulse 40

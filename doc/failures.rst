@@ -241,10 +241,11 @@ Wake bench decided the upper comparator by its time step
 At the default trtol the upper comparator in the 80 kHz wake run at tt went
 high within one 3 ns step with C1 270 mV above TAP_HI, and WAKE stayed low; with
 a 50 ns maximum step the same run woke in frame 2 and with 100 ns it did not.
-The wake deck now runs at trtol 2, as the test-mode deck does, and woke in
-frame 2 with WIN_HI low at 20 and 200 ns of maximum step and at trtol 1
-(schematic, tt, runs by hand). A 200 ns maximum step at the default trtol also
-let the ripple counter skip four phases.
+The wake deck now runs at trtol 2, as the test-mode deck does. With the
+standard-threshold detector it then woke in frame 2 with WIN_HI low at 20 and
+200 ns of maximum step and at trtol 1, and with the hvt detector at trtol 2 and
+at trtol 1 (schematic, tt, runs by hand). A 200 ns maximum step at the default
+trtol also let the ripple counter skip four phases.
 
 Core layout: implant spacing between mirror units
 -------------------------------------------------

@@ -37,44 +37,60 @@ crestwake has no feedback amplifier and no self-biased block. Its only bias is t
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/crestwake.toml` (the CI run of `make check`, 29 minutes on 8 cores), on the schematic at the corners named; nothing is extracted yet. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). Mismatch samples are fixed-seed samples at tt.
+Every figure below comes from one whole CI run of `make check` on a clean clone (75 minutes on 8 cores), that is `signoff run signoff/core.toml` and `signoff run signoff/crestwake.toml`. The core (cw_core, with both window comparators) is drawn, and every bench that holds it ran on its extracted netlist (capacitance only); the input comparator, monostable, ladder and sequencer are schematics. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). Mismatch samples are fixed-seed samples at tt.
 
-| Row of the specification | Limit | Result | Bench, corners |
-|---|---|---|---|
-| wake_tt, wake_corners: 100 kHz, 50 mV sets WAKE by frame 2 | frame 1 or 2 | frame 2 at tt, ss and ff | wake, tt ss ff |
-| reject_tt, reject_corners: 40 and 200 kHz leave WAKE low | 0 frames | 0 at tt, ss and ff | wake, tt ss ff |
-| power at 100 kHz | at most 1.0 uW | 0.828 uW | wake, tt |
-| count_lower | 15 to 23 | 20, 19, 20 | testmode, tt ss ff |
-| count_upper | 28 to 42 | 36, 35, 36 | testmode, tt ss ff |
-| count_lower_mismatch, count_upper_mismatch | as above | 19 to 20, 35 to 36 | testmode, 10 samples |
-| count_lower_10pct, count_upper_10pct (stretch) | 17.3 to 21.1, 31.1 to 38.1 | 19 to 20, 35 to 36 | testmode, tt ss ff and samples |
-| slicer_quiet: 3 mV gives no pulse | 0 pulses | 0 in 30 samples | slicer, tt |
-| slicer_every_edge: 50 mV at 201 kHz, a pulse on every edge | 0 errors | 0 in 30 samples | slicer, tt |
-| step_linearity | under 10% | 6.89% | linearity, ss |
-| droop | under 10 mV | 0.93 mV | droop, ff |
-| model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | signoff/pending |
+| Row of the specification | Limit | Result | View | Bench, corners |
+|---|---|---|---|---|
+| wake_tt, wake_corners: 100 kHz, 50 mV sets WAKE by frame 2 | frame 1 or 2 | frame 2 at tt, ss and ff | core extracted | wake, tt ss ff |
+| reject_tt, reject_corners: 40 and 200 kHz leave WAKE low | 0 frames | 0 at tt, ss and ff | core extracted | wake, tt ss ff |
+| power at 100 kHz | at most 1.0 uW | 0.831 uW | core extracted | wake, tt |
+| count_lower | 15 to 23 | 21, 20, 21 | core extracted | testmode, tt ss ff |
+| count_upper | 28 to 42 | 38, 36, 38 | core extracted | testmode, tt ss ff |
+| count_lower_mismatch, count_upper_mismatch | as above | 20 to 21, 36 to 38 | core extracted | testmode, 10 samples |
+| count_lower_10pct, count_upper_10pct (stretch) | 17.3 to 21.1, 31.1 to 38.1 | 20 to 21, 36 to 38 | core extracted | testmode, tt ss ff and samples |
+| slicer_quiet: 3 mV gives no pulse | 0 pulses | 0 in 30 samples | schematic | slicer, tt |
+| slicer_every_edge: 50 mV at 201 kHz, a pulse on every edge | 0 errors | 0 in 30 samples | schematic | slicer, tt |
+| step_linearity | under 10% | 5.80% | core extracted | linearity, ss |
+| droop | under 10 mV | 1.10 mV | core extracted | droop, ff |
+| core_droop (drawn core alone) | -10 to 10 mV | met at tt, ss and ff | extracted | droop, signoff/core.toml |
+| model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | signoff/pending |
 
-The project's own stretch rows print, at every corner, the nominal slicer (no pulse at 3 mV and no lost edge at 50 mV at tt, ss and ff), the input comparator's hysteresis (5.25, 4.5 and 4.5 mV) and the window comparators' output flips while C1 is reset (none). The window bench reads offsets of +1.15 and +0.96 mV at tt, +0.91 and +1.50 mV at ss and +0.61 and +0.09 mV at ff for the lower (0.8 V) and upper (VDD - 0.4 V) common mode, and 61, 51 and 96 ns to decide at 1 mV overdrive.
+The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, and its LVS matches 229 devices and 15 ports. It measures 57.00 by 91.11 um (5193 um2) and carries 479 fF of extracted wiring (signoff/core.toml, CI run). The plot is doc/plots/core_layout.png, made by `make layout-png`.
 
-The same run prints the project's own figures beside the rows:
+The project's own rows, at every corner:
+
+| Row | Limit | Result | View | Bench |
+|---|---|---|---|---|
+| wake_80k_tt: 80 kHz, 50 mV sets WAKE by frame 2 | frame 1 or 2 | frame 2 | core extracted | wake, tt |
+| reject_150k_corners: 150 kHz, 50 mV leaves WAKE low | 0 frames | 0 at tt, ss and ff, WIN_HI high at every decision | core extracted | wake |
+| normal_count_lower_agreement: normal-mode less test-mode lower count | -1 to 1 | 1, 0, 1 | core extracted | normal, tt ss ff |
+| normal_count_upper_agreement: the same for the upper count | -1 to 1 | 1, 0, **2 (missed at ff, in signoff/pending)** | core extracted | normal, tt ss ff |
+| slicer_every_edge_corners, slicer_quiet_corners (stretch) | 0 | 0 at tt, ss and ff | schematic | slicer |
+| slicer_hysteresis (stretch) | 4 to 6 mV | 5.25, 4.5, 4.5 mV | schematic | hysteresis |
+| window_hold (stretch) | 0 flips | 0 at tt, ss and ff | schematic | window |
+
+The normal bench counts the same part in test-mode timing and then in normal-mode timing (LADEN low across each pulse, high a clock before each strobe): 20 and 37 against 21 and 38 at tt, 20 and 36 against 20 and 36 at ss, 20 and 37 against 21 and 39 at ff. The window bench reads offsets of +2.15 and +0.95 mV at tt, +1.91 and +1.50 mV at ss and +0.61 and -0.91 mV at ff for the lower (0.8 V) and upper (VDD - 0.4 V) common mode, and 70, 62 and 69 ns to decide at 1 mV overdrive (schematic of the comparator).
+
+The same run prints these figures beside the rows:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| power at 100 kHz (uW) | 0.828 | 0.685 | 1.294 | wake |
-| input comparator, monostable, core, ladder, sequencer (nW) | 227, 112, 82, 81, 148 | 177, 86, 90, 75, 109 | 358, 300, 126, 85, 214 | wake, 100 kHz |
-| reference and CLK pin (nW) | 90, 88 | 81, 67 | 99, 110 | wake, 100 kHz |
-| taps below VDD at the frame-2 decision (mV) | 367, 660 | 405, 729 | 321, 578 | wake, 100 kHz |
-| C1 drop at the frame-2 decision, 40, 100 and 200 kHz (mV) | 202, 486, 967 | 226, 558, 1113 | 184, 419, 835 | wake |
-| bias gate error at the start of frame 2 (mV) | 0.62 | 0.70 | 1.05 | wake, 100 kHz |
-| least time from RESET_N rising to a pulse (ns) | 11.5 | 14.2 | 10.4 | wake, 200 kHz |
-| step at the first and fortieth pulse (mV) | | 22.68, 21.11 | | linearity |
-| excess charge of the first and fortieth packet (fC) | | 1.82, 0.39 | | linearity |
-| droop from VDD, from a VCAP of 1.41 V (mV) | | | -0.62, 0.93 | droop |
-| PULSE count beside the TIN count | 64, 64 | 64, 64 | 64, 64 | testmode |
-| slicer pulse width (ns), 30 samples | 19.8 to 20.1 | | | slicer, 50 mV |
-| input comparator energy a clock (pJ), 30 samples | 0.45 to 0.47 | | | slicer, 50 mV |
+| power at 100 kHz (uW) | 0.831 | 0.676 | 1.270 | wake |
+| input comparator, monostable, core, ladder, sequencer (nW) | 226, 114, 86, 82, 146 | 177, 88, 76, 76, 111 | 351, 301, 105, 87, 216 | wake, 100 kHz |
+| CLK pin (nW) | 87 | 67 | 112 | wake, 100 kHz |
+| taps below VDD at the frame-2 decision (mV) | 372, 667 | 410, 735 | 327, 584 | wake, 100 kHz |
+| C1 drop at the frame-2 decision, 40, 100, 150 and 200 kHz (mV) | 192, 474, 712, 946 | 222, 547, 822, 1092 | 166, 408, 613, 814 | wake |
+| bias gate error at the start of frame 2 (mV) | 1.60 | 1.92 | 2.79 | wake, 100 kHz |
+| least time from RESET_N rising to a pulse (ns) | 11.4 | 14.1 | 10.4 | wake, 200 kHz |
+| step at pulses 1, 2, 39 and 40 (mV) | | 21.90, 21.60, 21.52, 20.63 | | linearity |
+| same-polarity step changes, 1 against 39 and 2 against 40 (%) | | 1.73, 4.49 | | linearity |
+| pulse widths after a rising and a falling edge (ns) | | 25.8, 24.7 | | linearity |
+| excess charge of the first and fortieth packet (fC) | | 0.06, -0.71 | | linearity |
+| droop from VDD, from a VCAP of 1.42 V (mV) | | | -1.10, 0.94 | droop |
 
-The input comparator (227 nW at tt) is over its 100 nW line in the plan's power budget; the whole macro still meets the row. The bias gate error and the bias kicks of the core are over the review's 0.3 mV targets (doc/design_review.rst, R6 and R13).
+The input comparator (226 nW at tt) is over its 100 nW line in the plan's power budget; the whole macro still meets the row. The bias gate error and the bias kick of the core (2.43 mV over the first pulse at ss) are over the review's 0.3 mV targets (doc/design_review.rst, R6 and R13), and both grew when the core was extracted.
+
+The crossings of the specification's ranges (ss at 1.98 V, ff at 1.62 V, and each process with the other's passives) are run by `make crossings` outside CI, on the schematic, and tabled in doc/crossings.rst. The step change misses 10% at ss with 1.98 V (12.95%) and at ff with 1.62 V (14.2%), from the monostable's rise and fall asymmetry, and the hysteresis is 3.5 mV at ss with 1.98 V. These are in signoff/pending.
 
 Open rows and parts not yet built are listed in signoff/pending with their reasons. `make wake` runs the wake bench alone at tt with the 100 kHz tone and prints the same wake and power figures.
 
@@ -89,7 +105,7 @@ make wake      # whole-macro wake bench at typical: WAKE per frame and the power
 make check     # pytest tests, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages into a venv of its own, prints signoff/pending and runs `make check`. `make sizing` writes the gm/ID, current density and delay tables that the blocks were sized from (build/sizing). `make wake-ss` runs the wake bench at the slow corner with the 200 kHz tone.
+Both build the project's venv (.venv, from requirements.txt) when it is missing. `.ci/run` makes the same venv itself, prints signoff/pending and runs `make check`. `make sizing` writes the gm/ID, current density and delay tables that the blocks were sized from (build/sizing). `make wake-ss` runs the wake bench at the slow corner with the 200 kHz tone. `make layout` draws the core into build/layout, and `make layout-png` redraws doc/plots/core_layout.png from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings/crossings.toml, never run by CI) and writes doc/crossings.rst.
 
 ## Layout of the project
 
@@ -99,6 +115,8 @@ make check     # pytest tests, then signoff run on every configuration in signof
 | rtl/ | the sequencer in SystemVerilog, synthesised by make to kit cells (build/rtl) |
 | benches/ | ngspice decks, one for every transistor row and a few of the project's own |
 | crestwake/ | the count extractor, the sizing sweeps and the netlist writer |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| layout/ | the core's layout script (gdstk, with the kit's Magic device generators) and the window comparator's |
+| signoff/ | the configurations of the macro and of the drawn core, the copies of the locked limits, and the pending list |
+| crossings/ | the configuration of the runs at the crossings of the specification's ranges |
 | tests/ | extractor tests, their records (tests/cases) and planted bugs (tests/faults) |
-| doc/ | the design review table and the design failures met so far |
+| doc/ | the design review table, the design failures met so far, the crossings table and the layout plot |

@@ -260,8 +260,8 @@ crossings of the specification's ranges added C1 to C3.
        saves about a tenth of each run, but it now needs trtol 2, which costs
        more, and four wake runs were added
      - CI log, minutes of each run
-     - Open: the CI run took 75 minutes on 8 cores, 491.6 run minutes in 137
-       runs, the longest a wake run of 28.1 minutes with the core extracted
+     - Open: the CI run took 77 minutes on 8 cores, 478.0 run minutes in 137
+       runs, the longest a wake run of 27.6 minutes with the core extracted
        (signoff/pending, review_d7_wake_minutes)
    * - C1
      - At ss, 1.98 V, -20 C and at ff, 1.62 V, 85 C the step changes by 12.96

@@ -25,7 +25,7 @@ XM4 xq xp q_latch VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * The pair's sources sit a gate-source voltage below the inputs, about 0.8 V
 * at the top of the common-mode range, and the tail sinks only 0.5 uA, so
 * through the pair the latch bottoms out near 0.8 V and its outputs dwell at
-* the buffers' threshold. Once either latch node has fallen a PMOS threshold
+* the buffers' threshold. Once either latch node has fallen an hvt threshold
 * the latch is detached from the pair and a second NMOS pair pulls it to
 * ground. The pair's tail never moves, so nothing is kicked into the taps or
 * into C1, which the other comparator may still be reading.
@@ -49,6 +49,8 @@ XD4 evaluate_b evaluate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 a
 XD5 evaluate_b evaluate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XD6 detach fire VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XD7 detach fire VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* latch loads
 XM5 xp xq VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6 xq xp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -37,7 +37,7 @@ crestwake has no feedback amplifier and no self-biased block. Its only bias is t
 
 ## Results
 
-Every figure below comes from one whole CI run of `make check` on a clean clone (75 minutes on 8 cores), that is `signoff run signoff/core.toml` and `signoff run signoff/crestwake.toml`. The core (cw_core, with both window comparators) is drawn, and every bench that holds it ran on its extracted netlist (capacitance only); the input comparator, monostable, ladder and sequencer are schematics. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). Mismatch samples are fixed-seed samples at tt.
+Every figure below comes from the CI run of `make check` on a clean clone (77 minutes on 8 cores; an earlier whole run of the same circuits and benches gave the same figures), that is `signoff run signoff/core.toml` and `signoff run signoff/crestwake.toml`. The core (cw_core, with both window comparators) is drawn, and every bench that holds it ran on its extracted netlist (capacitance only); the input comparator, monostable, ladder and sequencer are schematics. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). Mismatch samples are fixed-seed samples at tt.
 
 | Row of the specification | Limit | Result | View | Bench, corners |
 |---|---|---|---|---|

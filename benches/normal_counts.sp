@@ -7,8 +7,8 @@
 * clock later, 1 us before the strobe. Each strobe reads C1 after one more
 * pulse, as the last strobe of a frame with that many pulses would. Note that
 * C1 sees the comparators' tails turn on and off once for every pulse here,
-* against once a frame in the macro; the charge they take as LADEN rises
-* returns as it falls.
+* against once a frame in the macro. How much of the charge that they take
+* from C1 as LADEN rises comes back as it falls has not been measured.
 
 * supplies
 VVDD vdd 0 pwl(0 0 2u {vdd})

@@ -46,7 +46,8 @@ XLHI cmp_hi vss vss vdd vdd hi_buf sky130_fd_sc_hd__buf_1
 
 * trtol 2 as in the test-mode bench: at the default the upper window
 * comparator latched the wrong way within one 3 ns step in some runs. The
-* 200 ns maximum step only lengthens the steps between clock edges.
+* 200 ns maximum step lengthens the steps between clock edges; at the default
+* trtol it let the ripple counter skip phases.
 .option trtol=2
 .tran 20n 292u 0 200n
 

@@ -29,6 +29,8 @@ XM4 xq xp q_latch VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * the latch is detached from the pair and a second NMOS pair pulls it to
 * ground. The pair's tail never moves, so nothing is kicked into the taps or
 * into C1, which the other comparator may still be reading.
+* switches at minimum length, well on until the detach; second pair sized as
+* XM3 and XM4, since it only completes a decision that the first has begun
 XI1 p_latch detach p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI2 q_latch detach q VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM11 xp xq pull VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,7 +52,7 @@ XD5 evaluate_b evaluate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 XD6 detach fire VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XD7 detach fire VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* latch loads
+* PMOS half of the latch
 XM5 xp xq VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6 xq xp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -115,7 +115,7 @@ XCUNIT ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * 1 fC charge tolerance: at the default 10 fC the 40 fC packets came out
 * 15% apart from edge to edge
-.option chgtol=1e-15
+.option chgtol=1e-15 klu
 .tran 2n 202u
 
 .control

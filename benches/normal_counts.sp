@@ -1,41 +1,64 @@
 * crestwake normal-mode count bench: monostable, core and ladder, kit cells in the sequencer's place
 
-* The same part counts twice. First in test-mode timing (LADEN high, a strobe
-* every clock, one pulse a clock), then, after a hold reset, in normal-mode
-* timing: LADEN falls at the rising edge before each pulse, so the array's
-* drain collapses as it does between the pulses of a frame, and rises again a
-* clock later, 1 us before the strobe. Each strobe reads C1 after one more
-* pulse, as the last strobe of a frame with that many pulses would. Note that
-* C1 sees the comparators' tails turn on and off once for every pulse here,
-* against once a frame in the macro. How much of the charge that they take
-* from C1 as LADEN rises comes back as it falls has not been measured.
+* The same part counts twice. First in test-mode timing: LADEN high, a strobe
+* in the second half of every clock and one edge 100 ns after every rising
+* edge, as the tester plays it. Then, after a hold reset, in whole normal-mode
+* frames of 64 clocks with a rising number of edges: the edges are spread
+* evenly over phases 0 to 62, as a steady tone gives them, LADEN is high from
+* phase 63 through the first half of the next phase 0, and STROBE and
+* RESET_REQ are high in the second half of phase 63, so that the comparators
+* decide, C1 is reset and the next frame starts from VDD. The normal-mode
+* count is the fewest edges of a frame whose strobe shows the comparator
+* tripped. The frames cover 15 to 23 edges for the lower edge and 31 to 40
+* for the upper; a count outside them prints as undecided (99).
+* No clock runs here: every control is a kit buffer driven from a source.
 
 * supplies
 VVDD vdd 0 pwl(0 0 2u {vdd})
 VVSS vss 0 0
 IBIAS vdd ibias 50n
 
-* clock, rising at every even microsecond
-VCLK clksrc 0 pulse(0 {vdd} 0 0.2n 0.2n 0.9998u 2u)
-XCLKBUF clksrc vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-
 * hold reset while the bias settles, and again between the two counts
-VHOLD holdsrc 0 pwl(0 {vdd} 40u {vdd} 40.0002u 0 128u 0 128.0002u {vdd} 132u {vdd} 132.0002u 0)
+VHOLD holdsrc 0 pwl(0 {vdd} 40u {vdd} 40.0002u 0 128u 0 128.0002u {vdd} 131u {vdd} 131.0002u 0)
 XHOLDBUF holdsrc vss vss vdd vdd reset_hold sky130_fd_sc_hd__buf_1
-XREQ vss vss vss vdd vdd reset_req sky130_fd_sc_hd__buf_1
 
-* LADEN and the strobe gate: always in the test-mode count, every second
-* clock in the normal-mode count
-VTESTWIN testsrc 0 pwl(0 0 40u 0 40.0002u {vdd} 127u {vdd} 127.0002u 0)
-VNORMWIN normsrc 0 pulse(0 {vdd} 134u 0.2n 0.2n 1.9998u 4u)
-XLADEN testsrc normsrc vss vss vdd vdd laden sky130_fd_sc_hd__or2_1
-XSTROBE clk laden vss vss vdd vdd strobe sky130_fd_sc_hd__nor2b_1
+* test-mode count, 40 us to 128 us: LADEN high, 44 strobes, 44 edges
+VTESTLADEN testladen 0 pwl(0 0 40u 0 40.0002u {vdd} 128.5u {vdd} 128.5002u 0)
+VTESTSTROBE teststrobe 0 pulse(0 {vdd} 41u 0.2n 0.2n 0.9996u 2u 44)
 
-* edges 100 ns after the rising clock edge, from a toggling flop
-VTICKT ticktsrc 0 pulse(0 {vdd} 40.1u 0.2n 0.2n 0.5u 2u)
-VTICKN ticknsrc 0 pulse(0 {vdd} 132.1u 0.2n 0.2n 0.5u 4u)
-XTICKT ticktsrc testsrc vss vss vdd vdd tick_test sky130_fd_sc_hd__and2_1
-XTICK tick_test ticknsrc vss vss vdd vdd tick sky130_fd_sc_hd__or2_1
+* normal frames from 132 us, 128 us each: LADEN from phase 63 to the middle
+* of the next phase 0, STROBE and RESET_REQ in the second half of phase 63
+VNORMLADEN normladen 0 pulse(0 {vdd} 258u 0.2n 0.2n 2.9996u 128u 19)
+VNORMSTROBE normstrobe 0 pulse(0 {vdd} 259u 0.2n 0.2n 0.9996u 128u 19)
+XLADEN testladen normladen vss vss vdd vdd laden sky130_fd_sc_hd__or2_1
+XSTROBE teststrobe normstrobe vss vss vdd vdd strobe sky130_fd_sc_hd__or2_1
+XREQ normstrobe vss vss vdd vdd reset_req sky130_fd_sc_hd__buf_1
+
+* ticks, one source a frame in series, each a burst of exactly N ticks
+* (the eighth PULSE argument); one edge a tick from a toggling flop
+* frame j starts at 132 us + 128 us (j - 1), its first edge 100 ns later
+* and the rest every 128 us / N
+VTICK0 tick0 0 pulse(0 {vdd} 40.1u 0.2n 0.2n 0.5u 2u 44)
+VTICK1 tick1 tick0 pulse(0 {vdd} 132.1u 0.2n 0.2n 0.5u {128e-6/15} 15)
+VTICK2 tick2 tick1 pulse(0 {vdd} 260.1u 0.2n 0.2n 0.5u {128e-6/16} 16)
+VTICK3 tick3 tick2 pulse(0 {vdd} 388.1u 0.2n 0.2n 0.5u {128e-6/17} 17)
+VTICK4 tick4 tick3 pulse(0 {vdd} 516.1u 0.2n 0.2n 0.5u {128e-6/18} 18)
+VTICK5 tick5 tick4 pulse(0 {vdd} 644.1u 0.2n 0.2n 0.5u {128e-6/19} 19)
+VTICK6 tick6 tick5 pulse(0 {vdd} 772.1u 0.2n 0.2n 0.5u {128e-6/20} 20)
+VTICK7 tick7 tick6 pulse(0 {vdd} 900.1u 0.2n 0.2n 0.5u {128e-6/21} 21)
+VTICK8 tick8 tick7 pulse(0 {vdd} 1028.1u 0.2n 0.2n 0.5u {128e-6/22} 22)
+VTICK9 tick9 tick8 pulse(0 {vdd} 1156.1u 0.2n 0.2n 0.5u {128e-6/23} 23)
+VTICK10 tick10 tick9 pulse(0 {vdd} 1284.1u 0.2n 0.2n 0.5u {128e-6/31} 31)
+VTICK11 tick11 tick10 pulse(0 {vdd} 1412.1u 0.2n 0.2n 0.5u {128e-6/32} 32)
+VTICK12 tick12 tick11 pulse(0 {vdd} 1540.1u 0.2n 0.2n 0.5u {128e-6/33} 33)
+VTICK13 tick13 tick12 pulse(0 {vdd} 1668.1u 0.2n 0.2n 0.5u {128e-6/34} 34)
+VTICK14 tick14 tick13 pulse(0 {vdd} 1796.1u 0.2n 0.2n 0.5u {128e-6/35} 35)
+VTICK15 tick15 tick14 pulse(0 {vdd} 1924.1u 0.2n 0.2n 0.5u {128e-6/36} 36)
+VTICK16 tick16 tick15 pulse(0 {vdd} 2052.1u 0.2n 0.2n 0.5u {128e-6/37} 37)
+VTICK17 tick17 tick16 pulse(0 {vdd} 2180.1u 0.2n 0.2n 0.5u {128e-6/38} 38)
+VTICK18 tick18 tick17 pulse(0 {vdd} 2308.1u 0.2n 0.2n 0.5u {128e-6/39} 39)
+VTICK19 ticksrc tick18 pulse(0 {vdd} 2436.1u 0.2n 0.2n 0.5u {128e-6/40} 40)
+XTICKBUF ticksrc vss vss vdd vdd tick sky130_fd_sc_hd__buf_1
 XTOGGLE tick edge_b vss vss vdd vdd edge edge_b sky130_fd_sc_hd__dfxbp_1
 
 XMONO vdd vss edge pulse cw_monostable
@@ -47,52 +70,117 @@ XLADDER vdd vss tap_lo tap_hi ladbot cw_ladder
 XLOADLO win_lo vss vss vdd vdd lo_buf sky130_fd_sc_hd__buf_1
 XLOADHI win_hi vss vss vdd vdd hi_buf sky130_fd_sc_hd__buf_1
 
-.save v(vdd) v(pulse) v(strobe) v(laden) v(win_lo) v(win_hi) v(vcap)
+.save v(vdd) v(win_lo) v(win_hi) v(vcap) v(tap_lo) v(tap_hi)
 
-* charge and truncation tolerances as in the test-mode bench
-.option chgtol=1e-15 trtol=2
-.tran 20n 308.5u 30u
+* charge and truncation tolerances as in the test-mode bench; no clock runs,
+* so a 250 ns longest step costs little where nothing switches
+.option chgtol=1e-15 trtol=2 klu
+.tran 20n 2566u 30u 250n
 
 .control
 run
 let vh = 0.5 * v(vdd)[length(v(vdd)) - 1]
 
-* the strobe after pulse k ends at 42 us + 2 us (k - 1) in the test-mode
-* count and at 136 us + 4 us (k - 1) in the normal-mode count
+* test mode: the strobe after edge k ends at 42 us + 2 us (k - 1)
 let count_lower_test = 0
 let count_upper_test = 0
-let count_lower_normal = 0
-let count_upper_normal = 0
+let cross_lower_test = 0
+let cross_upper_test = 0
+let previous_lo = 0
+let previous_hi = 0
 let k = 1
 while k le 44
   let read_test = 41.9e-6 + 2e-6 * (k - 1)
-  let read_normal = 135.9e-6 + 4e-6 * (k - 1)
   meas tran lo_test find v(win_lo) at=$&read_test
   meas tran hi_test find v(win_hi) at=$&read_test
-  meas tran lo_normal find v(win_lo) at=$&read_normal
-  meas tran hi_normal find v(win_hi) at=$&read_normal
   if (count_lower_test eq 0) and (lo_test gt vh)
     let count_lower_test = k
   end
   if (count_upper_test eq 0) and (hi_test gt vh)
     let count_upper_test = k
   end
-  if (count_lower_normal eq 0) and (lo_normal gt vh)
-    let count_lower_normal = k
+  let before = read_test - 0.95e-6
+  meas tran vcap_test find v(vcap) at=$&before
+  meas tran lo_tap_test find v(tap_lo) at=$&before
+  meas tran hi_tap_test find v(tap_hi) at=$&before
+  let margin_lo = vcap_test - lo_tap_test
+  let margin_hi = vcap_test - hi_tap_test
+  if (k gt 1) and (margin_lo le 0) and (previous_lo gt 0) and (cross_lower_test eq 0)
+    let cross_lower_test = k - margin_lo / (margin_lo - previous_lo)
   end
-  if (count_upper_normal eq 0) and (hi_normal gt vh)
-    let count_upper_normal = k
+  if (k gt 1) and (margin_hi le 0) and (previous_hi gt 0) and (cross_upper_test eq 0)
+    let cross_upper_test = k - margin_hi / (margin_hi - previous_hi)
   end
+  let previous_lo = margin_lo
+  let previous_hi = margin_hi
   let k = k + 1
 end
+print cross_lower_test cross_upper_test
 
-* a count that never tripped makes its difference fail the rows
+* normal frames: frame j, from 0, strobes from 259 us + 128 us j; a count
+* is decided only by a frame of its own group that trips after one of the
+* same group that does not
+compose edges values 15 16 17 18 19 20 21 22 23 31 32 33 34 35 36 37 38 39 40
+let count_lower_normal = 0
+let count_upper_normal = 0
+let lower_first = 0
+let upper_first = 0
+let trips_lower = 0
+let trips_upper = 0
+let cross_lower_normal = 0
+let cross_upper_normal = 0
+let previous_lo = 0
+let previous_hi = 0
+let j = 0
+while j lt 19
+  let read_normal = 259.9e-6 + 128e-6 * j
+  meas tran lo_normal find v(win_lo) at=$&read_normal
+  meas tran hi_normal find v(win_hi) at=$&read_normal
+  if (j lt 9) and (count_lower_normal eq 0) and (lo_normal gt vh)
+    let count_lower_normal = edges[j]
+    if j eq 0
+      let lower_first = 1
+    end
+  end
+  if (j ge 9) and (count_upper_normal eq 0) and (hi_normal gt vh)
+    let count_upper_normal = edges[j]
+    if j eq 9
+      let upper_first = 1
+    end
+  end
+  let trips_lower = trips_lower + (lo_normal gt vh)
+  let trips_upper = trips_upper + (hi_normal gt vh)
+
+  * C1 against each tap 50 ns before the strobe; where the margin changes
+  * sign between two frames of a group, the edge count at which C1 crosses
+  * the tap, by linear interpolation
+  let before = read_normal - 0.95e-6
+  meas tran vcap_frame find v(vcap) at=$&before
+  meas tran lo_frame find v(tap_lo) at=$&before
+  meas tran hi_frame find v(tap_hi) at=$&before
+  let margin_lo = vcap_frame - lo_frame
+  let margin_hi = vcap_frame - hi_frame
+  if (j gt 0) and (j ne 9) and (margin_lo le 0) and (previous_lo gt 0) and (cross_lower_normal eq 0)
+    let cross_lower_normal = edges[j] - margin_lo / (margin_lo - previous_lo)
+  end
+  if (j gt 0) and (j ne 9) and (margin_hi le 0) and (previous_hi gt 0) and (cross_upper_normal eq 0)
+    let cross_upper_normal = edges[j] - margin_hi / (margin_hi - previous_hi)
+  end
+  let previous_lo = margin_lo
+  let previous_hi = margin_hi
+  let j = j + 1
+end
+print trips_lower trips_upper
+print cross_lower_normal cross_upper_normal
+
+* a count that never tripped, or tripped already in the first frame of its
+* group, is undecided and makes its difference fail the rows
 let count_lower_difference = count_lower_normal - count_lower_test
 let count_upper_difference = count_upper_normal - count_upper_test
-if (count_lower_normal eq 0) or (count_lower_test eq 0)
+if (count_lower_normal eq 0) or (lower_first gt 0) or (count_lower_test eq 0)
   let count_lower_difference = 99
 end
-if (count_upper_normal eq 0) or (count_upper_test eq 0)
+if (count_upper_normal eq 0) or (upper_first gt 0) or (count_upper_test eq 0)
   let count_upper_difference = 99
 end
 print count_lower_normal count_upper_normal count_lower_test count_upper_test

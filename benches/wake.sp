@@ -48,7 +48,7 @@ XLHI cmp_hi vss vss vdd vdd hi_buf sky130_fd_sc_hd__buf_1
 * comparator latched the wrong way within one 3 ns step in some runs. The
 * 200 ns maximum step lengthens the steps between clock edges; at the default
 * trtol it let the ripple counter skip phases.
-.option trtol=2
+.option trtol=2 klu
 .tran 20n 292u 0 200n
 
 .control

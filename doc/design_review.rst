@@ -132,9 +132,11 @@ crossings of the specification's ranges added C1 to C3.
      - medium
      - Bias kick under 0.3 mV per pulse
      - linearity step_first_mv; testmode against wake counts
-     - Open: 2.26 mV of kick on the bias gate over the first pulse at ss
-       (linearity, signoff run) and 3.6 mV from the window comparators' tails
-       as LADEN rises (window, tt, hand run), against the 0.3 mV target
+     - Open: the kick from the window comparators' tails is gone (A2), but
+       each normal-mode packet still lifts the bias gate about 1.6 mV at ss
+       as the collapsed array drain rises, and the linearity bench reads the
+       first pulse's kick in the README's results (linearity, signoff run),
+       against the 0.3 mV target. See D5
    * - S1
      - C1 is not recharged before the first test-mode frame, so a part that
        has just run a normal frame reads half its lower count
@@ -186,7 +188,13 @@ crossings of the specification's ranges added C1 to C3.
        at ground while off
      - wake tap_lo_mv and tap_hi_mv against testmode
      - Source switch: taps 7% short at the decision (wake, tt, hand run);
-       drain switch: 1.6% deep (wake, tt, signoff run). Part of R13
+       drain switch: 4.4% deep at ff, the bias gate kicked 7 mV as LADEN
+       rose and as much the other way as it fell (normal bench, extracted,
+       hand run). Fixed: the tails mirror from their own gate on a 0.49 pF
+       MIM, joined to IBIAS only while LADEN and its delayed copy are low or
+       the part is in reset; the bias gate now moves 0.16 mV by the strobe
+       at ff (small deck of the two comparators and the switch, hand run).
+       See the taps of the README's results (wake, signoff run)
    * - D1
      - In the whole macro at tt an 80 kHz tone never set WAKE: at the top of
        its common-mode range the lower window comparator's latch bottomed out
@@ -231,17 +239,18 @@ crossings of the specification's ranges added C1 to C3.
      - Test mode holds the array drain up through the ladder path and normal
        mode lets it collapse, so the two modes take different packets
      - medium
-     - Not redesigned: giving test mode the collapsed drain would need LADEN
-       low across each tester edge, which leaves the taps too little time to
-       settle before the strobe in the same clock. The normal bench counts the
-       same part in both timings and prints the count and step differences
-     - normal_count_lower_agreement and normal_count_upper_agreement rows
-     - Open as a review target (signoff/pending, review_d5_mirror_state).
-       With the core extracted the normal-mode counts less the test-mode ones
-       are 1 and 1 at tt, 0 and 0 at ss, 1 and 2 at ff (normal, CI run); the
-       upper row misses at ff and is listed. The differences have the opposite
-       sign to the drain refill, which points at the bench's tail switching
-       once a pulse rather than at the packets
+     - The normal bench counts the same part in test-mode timing and in whole
+       normal-mode frames, and the window comparators' tails no longer kick
+       the bias gate (A2). Not redesigned further: a normal-mode packet still
+       draws about 3.5% more than a test-mode one, because the rising drain
+       lifts the bias gate through the units' channel charge; breaking the
+       ladder path before the packet switch closes did not remove it (three
+       hand runs, doc/failures.rst)
+     - normal_count_lower_agreement and normal_count_upper_agreement rows;
+       the bench's cross_* figures
+     - See the README's results (normal, signoff run). The upper row misses
+       at tt and ss and is listed in signoff/pending, as is the review
+       target (review_d5_mirror_state)
    * - D6
      - Pulse 1 of the linearity bench follows a rising edge and pulse 40 a
        falling one, so the step change mixes in the monostable's asymmetry
@@ -264,12 +273,12 @@ crossings of the specification's ranges added C1 to C3.
        runs, the longest a wake run of 27.6 minutes with the core extracted
        (signoff/pending, review_d7_wake_minutes)
    * - C1
-     - At ss, 1.98 V, -20 C and at ff, 1.62 V, 85 C the step changes by 12.96
-       and 14.20% from pulse 1 to pulse 40
+     - At ss, 1.98 V, -20 C and at ff, 1.62 V, 85 C the step changes by 12.73
+       and 14.31% from pulse 1 to pulse 40
      - medium
      - Not mended yet: the monostable's sense trip sits at 0.473 and 0.528 VDD
        there, so rising and falling pulses differ by 13 and 16%; the
-       same-polarity changes are 1.2 to 4.5%
+       same-polarity changes are 1.1 to 4.3%
      - make crossings (doc/crossings.rst)
      - Open (signoff/pending, crossing_linearity_ss_hv and
        crossing_linearity_ff_lv)

@@ -282,3 +282,53 @@ the schematic estimated, most of it the array's own rail to VSS and IBIAS.
 Narrowing the met2 rail took it only from 19.7 to 18.2 fF. The drawn units do
 not share diffusion, so each drain extracts 0.145 um2 against 0.0725 in the
 schematic.
+
+Normal-mode count bench strobed once a pulse
+--------------------------------------------
+
+The first normal bench counted in one long frame with LADEN raised before
+every strobe, so the comparators' tails turned on and off once a pulse instead
+of once a frame. It read an upper count two pulses above the test-mode one at
+ff on the extracted core. Each tail switch-on took about 9 mV from C1 and gave
+only part of it back, and the bias gate was kicked at every LADEN edge. The
+bench now plays whole frames of 64 clocks with a rising number of edges and
+one strobe each (normal bench). Run on the same circuit at ff, the upper
+difference came out 0 extracted and 1 on the schematic, and the lower one 1
+and 2 (signoff sim).
+
+Window comparator tails kicked the bias gate
+--------------------------------------------
+
+The window comparators' tail mirrors shared the array's gate. As LADEN turned
+them on, their drains rose about 0.84 V and pulled the bias gate up 5.2 mV on
+the schematic at ff and 7 mV extracted. It took about 1.5 us to recover, so at
+the strobe the ladder carried 4.4% more than its settled current. As LADEN
+fell, the gate dropped by as much, and the first packets of the next frame came
+out short. The tails now mirror from a gate of their own on a 0.49 pF MIM
+(tailbias). A switch joins it to IBIAS only while LADEN and its delayed copy
+are both low or the part is held in reset. The comparators see LADEN through
+a kit delay cell, so the switch opens before the tails start. With both
+comparators on that arrangement in a small deck at ff, the bias gate moves
+-0.44 mV as the switch opens and is 0.16 mV low at the strobe, while the held
+gate takes the 8 mV kick itself (hand run).
+
+Normal-mode packets larger than test-mode packets
+-------------------------------------------------
+
+With the tail kick gone, the whole-frame normal bench reads counts one to two
+pulses below the test-mode counts at tt and ss on the extracted core. The
+C1 crossings interpolated between frames differ in proportion to the count,
+about 5% of a packet. In a small deck on the schematic at ss, a normal-mode
+packet drew 3.5% more current during the pulse than a test-mode one. In
+normal mode the array's drain rests at ground between pulses and rises about
+48 mV when a packet starts. Through the units' channel charge that lifts the
+bias gate 1.6 mV for the whole pulse. In test mode the ladder holds the
+drain up, and the gate has long settled. The refill of the drain adds
+about 1.4 fC on top. Breaking the ladder path one or two kit delay cells
+before the packet switch closes let the test-mode drain fall too, but the
+differences stayed between 1.2 and 5.6% over the three corners (hand runs).
+The kick is there whenever the drain has been down for much longer than the
+bias gate's 1.3 us time constant, which a tester's edge every clock cannot
+reproduce. The cure is in the array or the bias gate, such as shorter units
+(the channel charge goes with L squared) or more capacitance on IBIAS. Neither
+is built yet, and the upper-count row stays in signoff/pending.

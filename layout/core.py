@@ -311,6 +311,24 @@ def bias_filter(d, cells, ibias_x, cascode_x):
     capacitor_bank(d, 35.5, -17.23, 1, 1, 11.03, 0)
     d.hwire("met4", cascode_x, 36.5, -4.0, 0.5)
     d.vwire("met4", 36.5, -4.0, -6.6, 0.5)
+    return xs[0] + 0.175
+
+
+def tail_switch(d, cells, ibias_x, x0, y0):
+    """XTB under the ring beside the filter's IBIAS feed: IBIAS on its right, tailbias on its left, gate below.
+
+    Returns the tailbias and gate contacts.
+    """
+    origin = Transform(x0, y0)
+    d.place(cells["switch_n"], origin)
+    drain = origin.point(0.585, 0.65)
+    d.stack(*drain, "met1", "met2")
+    d.vwire("met2", drain[0], -4.0, drain[1], 0.3)
+    d.hwire("met2", ibias_x, drain[0], -4.0, 0.3)
+
+    # the upper gate contact grown to the minimum met1 area
+    d.rect("met1", *origin.box(0.22, 1.02, 0.51, 1.32))
+    return origin.point(0.145, 0.65), origin.point(0.365, 0.165)
 
 
 def logic_row(d, kit, x0, y0):
@@ -327,6 +345,22 @@ def logic_row(d, kit, x0, y0):
         pins[name] = (x0 + x, y0 + y)
         d.square("mcon", x0 + x, y0 + y, 0.17)
         d.square("met1", x0 + x, y0 + y, 0.32)
+    return pins
+
+
+def tracking_row(d, kit, x0, y0):
+    """Tap, o21bai_1 (XTK), dlygate4sd3_1 (XDL), tap, flipped under the logic row onto its VSS rail."""
+    cells = ((KIT + "tapvpwrvgnd_1", 0.0), (KIT + "o21bai_1", 0.46), (KIT + "dlygate4sd3_1", 3.22),
+             (KIT + "tapvpwrvgnd_1", 6.9))
+    for name, x in cells:
+        d.place(kit[name], Transform(x0 + x, y0, rotation=180, mirror=True))
+    local = {"B1_N": (0.68, 2.1), "Y": (2.095, 2.1), "A2": (2.235, 1.18), "A1": (2.895, 1.18),
+             "A": (3.65, 1.335), "X": (6.625, 1.87)}
+    pins = {}
+    for name, (x, y) in local.items():
+        pins[name] = (x0 + x, y0 - y)
+        d.square("mcon", x0 + x, y0 - y, 0.17)
+        d.square("met1", x0 + x, y0 - y, 0.32)
     return pins
 
 
@@ -410,13 +444,15 @@ def draw(cells, kit, comparator, out):
     d = Drawing(top)
     ports = {}
 
-    # floor plan: filter under the mirror ring, C1 over it, the comparators over C1,
-    # the logic row and XRS beside the ring; edge is where the side ports end
+    # floor plan: filter under the mirror ring and XCT under the filter, C1 over the ring,
+    # the comparators over C1, the logic rows and XRS beside the ring; edge is where the
+    # side ports end
     ring_bottom, ring_top = -3.4, 10.4
     bank_x, bank_y = -1.2, 11.5
     logic_x, logic_y = 38.0, 0.5
     edge = 52.8
-    band = {"BIAS": 34.0, "EN": 34.7, "LO": 35.5, "HI": 36.3}
+    # ready_lo takes the upper band because it runs beside the BIAS band on the left
+    band = {"BIAS": 34.0, "EN": 34.7, "LO": 36.3, "HI": 35.5}
     comparator_y = 38.7
 
     # mirror, reference cascode and steering, inside one substrate ring
@@ -432,8 +468,13 @@ def draw(cells, kit, comparator, out):
     d.rect("met1", axis + 0.5 + 4.6, base + 1.73, cascode_x + 0.16, base + 2.05)
     d.stack(cascode_x, base + 1.89, "met1", "met3")
     d.vwire("met3", cascode_x, -4.0, base + 1.89, 0.5)
-    bias_filter(d, cells, bias_x[1], cascode_x)
+    feed = bias_filter(d, cells, bias_x[1], cascode_x)
     ports["IBIAS"] = ("met3", bias_x[1], -2.5)
+
+    # XTB beside the filter's feed, XCT under XCF with its plate on XCF's
+    tail, track = tail_switch(d, cells, feed, 24.2, -5.6)
+    capacitor_bank(d, 35.5, -33.9, 1, 1, 15.6, 0)
+    d.rect("met3", 35.2, -18.2, 51.4, -17.4)
 
     # VSS to the filter capacitors' plates
     d.rect("met3", 2.0, -5.9, 6.0, ring_bottom + 0.5)
@@ -448,8 +489,9 @@ def draw(cells, kit, comparator, out):
     ports["VCAP"] = ("met4", bank_x + 15.7, bank_y + 4.9)
     ports["VDD"] = ("met3", bank_x + 52.2, bank_y + 19.5)
 
-    # logic row and reset switch beside the ring
+    # logic rows and reset switch beside the ring
     pins = logic_row(d, kit, logic_x, logic_y)
+    tracking = tracking_row(d, kit, logic_x, logic_y)
     drain, gate, well = reset_switch(d, cells, 46.0, 4.5)
     d.rect("met1", right, logic_y - 0.24, logic_x, logic_y + 0.24)
 
@@ -480,6 +522,10 @@ def draw(cells, kit, comparator, out):
     d.stack(x, y, "met1", "met3")
     d.hwire("met3", x, edge, y, 0.3)
     ports["RESET_HOLD"] = ("met3", edge, y)
+    hold_x, hold_y = tracking["B1_N"]
+    d.stack(hold_x, hold_y, "met1", "met3")
+    d.hwire("met3", hold_x, x, hold_y, 0.3)
+    d.vwire("met3", x, hold_y, y, 0.3)
     x, y = pins["Y"]
     d.stack(x, y, "met1", "met2")
     d.vwire("met2", x, y, gate[1], 0.3)
@@ -495,6 +541,32 @@ def draw(cells, kit, comparator, out):
     d.stack(44.5, bank_y - 0.6, "met3", "met4")
     d.rect("met3", 44.2, bank_y - 0.9, 44.8, bank_y - 0.3)
 
+    # VDD from the second row's rail up to the first's
+    d.rect("met1", logic_x + 7.36, logic_y - 2.96, 45.85, logic_y - 2.48)
+    d.rect("met1", 45.55, logic_y - 2.96, 45.85, logic_y + 2.96)
+
+    # LADEN to XLG, XDL and XTK; laden_d from XDL to XTK
+    x, y = pins["B_N"]
+    d.stack(x, y, "met1", "met2")
+    d.vwire("met2", x, -0.2, y, 0.3)
+    d.hwire("met2", x, edge, -0.2, 0.3)
+    ports["LADEN"] = ("met2", edge, -0.2)
+    d.stack(41.27, -0.2, "met1", "met2")
+    d.vwire("met1", 41.27, -0.2, -0.76, 0.3)
+    d.rect("met1", tracking["A1"][0] - 0.16, -0.995, tracking["A"][0] + 0.16, -0.52)
+    delayed = tracking["X"]
+    for x, y in (tracking["A2"], delayed):
+        d.stack(x, y, "met1", "met2")
+    d.hwire("met2", tracking["A2"][0], delayed[0], tracking["A2"][1], 0.3)
+    d.vwire("met2", delayed[0], delayed[1], tracking["A2"][1], 0.3)
+
+    # track under the ring to XTB's gate, clear of both bias lines
+    x, y = tracking["Y"]
+    d.stack(x, y, "met1", "met2")
+    d.vwire("met2", x, track[1], y, 0.3)
+    d.stack(x, track[1], "met1", "met2")
+    d.hwire("met1", track[0], x, track[1], 0.23)
+
     # window comparators over C1, inside their own substrate ring
     channel = bank_x + (5 * 10.85 - 1.0) / 2
     found, verticals, ring = comparators(d, comparator, channel, comparator_y)
@@ -508,21 +580,21 @@ def draw(cells, kit, comparator, out):
     d.vwire("met2", x, found["CLK"], strobe, 0.3)
     ports["STROBE"] = ("met2", x, strobe)
 
-    # IBIAS up the left side from XCB's plate, LADEN up the right side
+    # tailbias from XTB under the ring to the left side, up to the BIAS band and
+    # down round XCB to XCT; laden_d up the right side
     riser = min(left, ring[0]) - 1.5
-    d.hwire("met4", riser, 0.0, -8.0, 0.5)
-    d.vwire("met4", riser, -8.0, band["BIAS"], 0.5)
+    d.rect("met1", riser - 0.15, tail[1] - 0.15, tail[0] + 0.115, tail[1] + 0.15)
+    d.stack(riser, tail[1], "met1", "met4")
+    d.hwire("met4", riser, 36.0, -29.25, 0.5)
+    d.vwire("met4", riser, -29.25, band["BIAS"], 0.5)
     d.stack(riser, band["BIAS"], "met3", "met4")
     d.hwire("met3", riser, verticals["BIAS"][0], band["BIAS"], 0.3)
-    x, y = pins["B_N"]
+    x, y = delayed
     riser = max(edge, ring[2]) + 0.7
-    d.stack(x, y, "met1", "met2")
-    d.vwire("met2", x, -1.0, y, 0.3)
-    d.hwire("met2", x, riser, -1.0, 0.3)
-    d.vwire("met2", riser, -1.0, band["EN"], 0.3)
+    d.hwire("met2", x, riser, y, 0.3)
+    d.vwire("met2", riser, y, band["EN"], 0.3)
     d.stack(riser, band["EN"], "met2", "met3")
     d.hwire("met3", riser, verticals["EN"][0], band["EN"], 0.3)
-    ports["LADEN"] = ("met2", riser, -1.0)
 
     # READY lines from XRG, under C1 and round the outside of each comparator
     for side, pin in (("LO", "A2"), ("HI", "A3")):

@@ -98,8 +98,21 @@ XC10 VCAP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XRS VCAP RESET_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
 XRG RESET_REQ ready_lo ready_hi RESET_HOLD VSS VSS VDD VDD RESET_N sky130_fd_sc_hd__a31oi_1
 
+* comparator tail bias
+* Each tail's mirror drain swings about 0.8 V as LADEN switches it, and on the
+* mirror's own gate that kicked IBIAS by 5 mV at ff, so the ladder carried 4%
+* more than its settled current at the strobe. The tails mirror from their
+* own gate on XCT instead. XTB joins it to IBIAS while LADEN and its delayed
+* copy are both low, or through a reset; the comparators see LADEN through
+* the delay, so the switch opens before the tails turn on and closes as they
+* turn off, when the charge kicked onto XCT comes back.
+XTB IBIAS track tailbias VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCT tailbias VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XDL LADEN VSS VSS VDD VDD laden_d sky130_fd_sc_hd__dlygate4sd3_1
+XTK LADEN laden_d RESET_HOLD VSS VSS VDD VDD track sky130_fd_sc_hd__o21bai_1
+
 * window comparators
-XLO VDD VSS IBIAS LADEN STROBE TAP_LO VCAP WIN_LO ready_lo cw_window_comparator
-XHI VDD VSS IBIAS LADEN STROBE TAP_HI VCAP WIN_HI ready_hi cw_window_comparator
+XLO VDD VSS tailbias laden_d STROBE TAP_LO VCAP WIN_LO ready_lo cw_window_comparator
+XHI VDD VSS tailbias laden_d STROBE TAP_HI VCAP WIN_HI ready_hi cw_window_comparator
 
 .ends cw_core

@@ -18,7 +18,7 @@ IBIAS --> [cw_core] reference -- 40-unit array --+-- switch -- cascode -- VCAP (
 
 One array of 40 mirror units serves both paths in turn: it feeds C1 while PULSE is high and the ladder while LADEN is high, with the packet taking priority. The packet and the thresholds therefore come from the same transistors. The lower threshold sits (R1/R_m)(C1/C_m)/ln 2 = 19.2 packets below VDD and the upper one 34.6 packets below, and process, temperature and the absolute bias current cancel.
 
-Each window comparator is a StrongARM latch whose tail is mirrored from the bias gate and turned on by LADEN a microsecond before the strobe, so the charge that the input pair takes from C1 and the taps has settled before the decision. At the top of the common-mode range the pair's sources sit about 0.8 V up, which is as far as the latch could pull through them. Once either latch node has fallen an hvt PMOS threshold, the latch is detached from the pair and a second NMOS pair pulls it to ground, so the outputs reach full levels without moving the pair's tail.
+Each window comparator is a StrongARM latch whose tail is mirrored and turned on by LADEN a microsecond before the strobe, so the charge that the input pair takes from C1 and the taps has settled before the decision. The tails mirror from a gate of their own, held on a 0.49 pF MIM, which a switch joins to IBIAS only while LADEN is low or the part is in reset. Their drains swing about 0.8 V as LADEN switches them, and on the array's gate that kick left the ladder 4% above its settled current at the strobe. At the top of the common-mode range the pair's sources sit about 0.8 V up, which is as far as the latch could pull through them. Once either latch node has fallen an hvt PMOS threshold, the latch is detached from the pair and a second NMOS pair pulls it to ground, so the outputs reach full levels without moving the pair's tail.
 
 crestwake has no feedback amplifier and no self-biased block. Its only bias is the 50 nA reference current into IBIAS, and the wake bench prints how far the bias gate still is from its final value at the start of the second frame.
 
@@ -90,7 +90,7 @@ The same run prints these figures beside the rows:
 
 The input comparator (226 nW at tt) is over its 100 nW line in the plan's power budget; the whole macro still meets the row. The bias gate error and the bias kick of the core (2.43 mV over the first pulse at ss) are over the review's 0.3 mV targets (doc/design_review.rst, R6 and R13), and both grew when the core was extracted.
 
-The crossings of the specification's ranges (ss at 1.98 V, ff at 1.62 V, and each process with the other's passives) are run by `make crossings` outside CI, on the schematic, and tabled in doc/crossings.rst. The step change misses 10% at ss with 1.98 V (12.95%) and at ff with 1.62 V (14.2%), from the monostable's rise and fall asymmetry, and the hysteresis is 3.5 mV at ss with 1.98 V. These are in signoff/pending.
+The crossings of the specification's ranges (ss at 1.98 V, ff at 1.62 V, and each process with the other's passives) are run by `make crossings` outside CI, on the schematic, and tabled in doc/crossings.rst. The step change misses 10% at ss with 1.98 V (12.73%) and at ff with 1.62 V (14.31%), from the monostable's rise and fall asymmetry, and the hysteresis is 3.5 mV at ss with 1.98 V. These are in signoff/pending.
 
 Open rows and parts not yet built are listed in signoff/pending with their reasons. `make wake` runs the wake bench alone at tt with the 100 kHz tone and prints the same wake and power figures.
 

@@ -332,3 +332,14 @@ bias gate's 1.3 us time constant, which a tester's edge every clock cannot
 reproduce. The cure is in the array or the bias gate, such as shorter units
 (the channel charge goes with L squared) or more capacitance on IBIAS. Neither
 is built yet, and the upper-count row stays in signoff/pending.
+
+Delay gate leaked 38 nA at ss
+-----------------------------
+
+The first held tail bias delayed LADEN with the kit's dlygate4sd3_1. In the
+CI run the core's power at ss went from 76 to 149 nW. The cell's long hvt PMOS,
+off with its gate at VDD and its drain low, passes 38 nA in the ss model
+(10 pA at tt, 0.1 nA at ff; a deck of the cell alone). clkdlybuf4s50_1 gives a
+similar delay (0.56 to 0.72 ns at ss, 0.29 to 0.32 ns at ff) and leaks under
+0.1 nA at all three corners, and it replaced the delay gate. The core idles at
+0.27 nA at ss again (a small deck of the core by hand).

@@ -349,13 +349,13 @@ def logic_row(d, kit, x0, y0):
 
 
 def tracking_row(d, kit, x0, y0):
-    """Tap, o21bai_1 (XTK), dlygate4sd3_1 (XDL), tap, flipped under the logic row onto its VSS rail."""
-    cells = ((KIT + "tapvpwrvgnd_1", 0.0), (KIT + "o21bai_1", 0.46), (KIT + "dlygate4sd3_1", 3.22),
+    """Tap, o21bai_1 (XTK), clkdlybuf4s50_1 (XDL), tap, flipped under the logic row onto its VSS rail."""
+    cells = ((KIT + "tapvpwrvgnd_1", 0.0), (KIT + "o21bai_1", 0.46), (KIT + "clkdlybuf4s50_1", 3.22),
              (KIT + "tapvpwrvgnd_1", 6.9))
     for name, x in cells:
         d.place(kit[name], Transform(x0 + x, y0, rotation=180, mirror=True))
     local = {"B1_N": (0.68, 2.1), "Y": (2.095, 2.1), "A2": (2.235, 1.18), "A1": (2.895, 1.18),
-             "A": (3.65, 1.335), "X": (6.625, 1.87)}
+             "A": (3.53, 1.1825), "X": (6.625, 1.87)}
     pins = {}
     for name, (x, y) in local.items():
         pins[name] = (x0 + x, y0 - y)

@@ -106,9 +106,13 @@ XRG RESET_REQ ready_lo ready_hi RESET_HOLD VSS VSS VDD VDD RESET_N sky130_fd_sc_
 * copy are both low, or through a reset; the comparators see LADEN through
 * the delay, so the switch opens before the tails turn on and closes as they
 * turn off, when the charge kicked onto XCT comes back.
+* minimum switch: opening it moves IBIAS 0.44 mV at ff
 XTB IBIAS track tailbias VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.49 pF keeps the tails' kick to 8 mV, about a quarter more tail current
 XCT tailbias VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-XDL LADEN VSS VSS VDD VDD laden_d sky130_fd_sc_hd__dlygate4sd3_1
+* 0.4 to 0.7 ns, so that the switch is open before the tails start; the
+* dlygate4sd3 cell drew 38 nA at ss through its long hvt PMOS
+XDL LADEN VSS VSS VDD VDD laden_d sky130_fd_sc_hd__clkdlybuf4s50_1
 XTK LADEN laden_d RESET_HOLD VSS VSS VDD VDD track sky130_fd_sc_hd__o21bai_1
 
 * window comparators

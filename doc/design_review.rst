@@ -57,9 +57,9 @@ crossings of the specification's ranges added C1 to C3.
      - Ripple counter, long-channel second inverter, power counted from VDD,
        IBIAS and the CLK pin
      - wake at tt prints each block's power beside power_uw
-     - Met at tt: 0.828 uW, of which input comparator 227, monostable 112,
-       core 82, ladder 81, sequencer 148, reference 90 and CLK pin 88 nW
-       (wake, tt, 100 kHz, signoff run). The input comparator is over its 100
+     - Met at tt: 0.843 uW, of which input comparator 226, monostable 114,
+       core 101, ladder 79, sequencer 146, reference 90 and CLK pin 87 nW
+       (wake, tt, 100 kHz, CI run). The input comparator is over its 100
        nW line
    * - R5
      - Minimum-length reset PMOS leaks into a low VCAP at ff 85 C
@@ -74,10 +74,11 @@ crossings of the specification's ranges added C1 to C3.
      - high
      - WAKE blanked in the first frame, bias gate within 0.3 mV at 100 us
      - wake prints bias_error_mv at the start of frame 2
-     - Open: the bias gate is 0.62, 0.70 and 1.05 mV from its settled value
-       at the start of frame 2 at tt, ss and ff (wake, 100 kHz, signoff run),
-       against the 0.3 mV target; WAKE is blanked in frame 1 and wakes in
-       frame 2 at every corner
+     - Met with the comparators' tails on their own held bias (A2): the bias
+       gate is -0.10, 0.03 and -0.24 mV from its settled value at the start
+       of frame 2 at tt, ss and ff (wake, 100 kHz, CI run); with the other
+       tones it reads -0.43 to 0.33 mV. WAKE is blanked in frame 1 and wakes
+       in frame 2 at every corner
    * - R7
      - RST_N released on a CLK edge races the flops, and the extractor
        counted TIN where pulses were lost
@@ -162,9 +163,10 @@ crossings of the specification's ranges added C1 to C3.
      - LADEN high through phase 63 and the first half of phase 0
      - wake prints tap_lo_mv and tap_hi_mv at the frame-2 decision
      - LADEN is high through phase 63 and the first half of phase 0. At the
-       frame-2 decision the taps sit 366.6 and 659.8 mV below VDD (wake, tt,
-       100 kHz, signoff run), against 361 and 650 mV with the ladder on for a
-       long time
+       frame-2 decision the taps sit 354.9 and 636.1 mV below VDD (wake, tt,
+       100 kHz, CI run); with the ladder on through the test-mode count,
+       TAP_LO sits 353.6 to 360.8 mV below VDD before each strobe (normal,
+       tt, CI run)
    * - A1
      - The plan's two 40-unit arrays must match to the 2% budget, and C1
        recharges the drains of a large array on every pulse (40 fC extra,
@@ -269,9 +271,11 @@ crossings of the specification's ranges added C1 to C3.
        saves about a tenth of each run, but it now needs trtol 2, which costs
        more, and four wake runs were added
      - CI log, minutes of each run
-     - Open: the CI run took 77 minutes on 8 cores, 478.0 run minutes in 137
-       runs, the longest a wake run of 27.6 minutes with the core extracted
-       (signoff/pending, review_d7_wake_minutes)
+     - Open: the wake, test-mode and linearity decks now use ngspice's KLU
+       solver (1.5 times faster on the wake deck). The CI run took 54 minutes
+       on 8 cores, 350.4 run minutes in 137 runs against 478.0 before, the
+       longest a wake run of 17.7 minutes (signoff/pending,
+       review_d7_wake_minutes)
    * - C1
      - At ss, 1.98 V, -20 C and at ff, 1.62 V, 85 C the step changes by 12.73
        and 14.31% from pulse 1 to pulse 40

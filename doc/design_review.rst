@@ -135,7 +135,8 @@ crossings of the specification's ranges added C1 to C3.
      - linearity step_first_mv; testmode against wake counts
      - Open: the kick from the window comparators' tails is gone (A2), but
        each normal-mode packet still lifts the bias gate about 1.6 mV at ss
-       as the collapsed array drain rises, and the linearity bench reads the
+       as the collapsed array drain rises (small deck by hand), and the
+       linearity bench reads the
        first pulse's kick in the README's results (linearity, signoff run),
        against the 0.3 mV target. See D5
    * - S1
@@ -244,10 +245,10 @@ crossings of the specification's ranges added C1 to C3.
      - The normal bench counts the same part in test-mode timing and in whole
        normal-mode frames, and the window comparators' tails no longer kick
        the bias gate (A2). Not redesigned further: a normal-mode packet still
-       draws about 3.5% more than a test-mode one, because the rising drain
-       lifts the bias gate through the units' channel charge; breaking the
-       ladder path before the packet switch closes did not remove it (three
-       hand runs, doc/failures.rst)
+       takes about 5% more charge than a test-mode one, of which the drain
+       refill is about 3%. Neither breaking the ladder path before the packet
+       switch closes nor three times the capacitance on IBIAS removed it
+       (hand runs, doc/failures.rst)
      - normal_count_lower_agreement and normal_count_upper_agreement rows;
        the bench's cross_* figures
      - See the README's results (normal, signoff run). The upper row misses

@@ -318,20 +318,18 @@ Normal-mode packets larger than test-mode packets
 With the tail kick gone, the whole-frame normal bench reads counts one to two
 pulses below the test-mode counts at tt and ss on the extracted core. The
 C1 crossings interpolated between frames differ in proportion to the count,
-about 5% of a packet. In a small deck on the schematic at ss, a normal-mode
-packet drew 3.5% more current during the pulse than a test-mode one. In
-normal mode the array's drain rests at ground between pulses and rises about
-48 mV when a packet starts. Through the units' channel charge that lifts the
-bias gate 1.6 mV for the whole pulse. In test mode the ladder holds the
-drain up, and the gate has long settled. The refill of the drain adds
-about 1.4 fC on top. Breaking the ladder path one or two kit delay cells
-before the packet switch closes let the test-mode drain fall too, but the
-differences stayed between 1.2 and 5.6% over the three corners (hand runs).
-The kick is there whenever the drain has been down for much longer than the
-bias gate's 1.3 us time constant, which a tester's edge every clock cannot
-reproduce. The cure is in the array or the bias gate, such as shorter units
-(the channel charge goes with L squared) or more capacitance on IBIAS. Neither
-is built yet, and the upper-count row stays in signoff/pending.
+about 5% of a packet. A small deck on the schematic, with the comparators
+left out and LADEN high for two pulses and low for two, gives normal-mode
+packets 5.6% larger than test-mode ones at tt and 6.0% at ss. In normal mode
+the array's drain rests at ground between pulses and rises about 48 mV when
+a packet starts, so each packet refills it (about 1.4 fC, 3% of a packet),
+and the bias gate rises 1.6 mV for the length of the pulse at ss. The
+cause is not settled. Breaking the ladder path one or two kit delay cells
+before the packet switch closes, so that the test-mode drain falls too, left
+1.2 to 5.6% over the three corners. Three times the capacitance on IBIAS left
+5.6% at ss and 4.6% at tt, so the bias gate's rise is not most of it (hand
+runs of the same deck). Nothing has been built for it yet, and the upper-count
+row stays in signoff/pending.
 
 Delay gate leaked 38 nA at ss
 -----------------------------

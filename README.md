@@ -69,7 +69,7 @@ The project's own rows, at every corner:
 | slicer_hysteresis (stretch) | 4 to 6 mV | 5.25, 4.5, 4.5 mV | schematic | hysteresis |
 | window_hold (stretch) | 0 flips | 0 at tt, ss and ff | schematic | window |
 
-The normal bench counts the same part in test-mode timing and then in whole normal-mode frames of 64 clocks with 15 to 23 and 31 to 40 edges, one strobe a frame: 19 and 35 against 20 and 37 at tt, 19 and 34 against 20 and 36 at ss, 21 and 36 against 20 and 37 at ff. Interpolated between frames, C1 crosses the taps at 18.72 and 34.15 edges against 19.64 and 36.11 in test mode at tt, a difference that grows with the count: a normal-mode packet is about 5% larger, because the array's drain rises from ground at each packet and lifts the bias gate (doc/failures.rst). The window bench reads offsets of +2.15 and +0.95 mV at tt, +1.91 and +1.50 mV at ss and +0.61 and -0.91 mV at ff for the lower (0.8 V) and upper (VDD - 0.4 V) common mode, and 70, 62 and 69 ns to decide at 1 mV overdrive (schematic of the comparator).
+The normal bench counts the same part in test-mode timing and then in whole normal-mode frames of 64 clocks with 15 to 23 and 31 to 40 edges, one strobe a frame: 19 and 35 against 20 and 37 at tt, 19 and 34 against 20 and 36 at ss, 21 and 36 against 20 and 37 at ff. Interpolated between frames, C1 crosses the taps at 18.72 and 34.15 edges against 19.64 and 36.11 in test mode at tt, a difference that grows with the count: a normal-mode packet is about 5% larger. About 3% of that is the refill of the array's drain, which rests at ground between normal-mode pulses, and the rest is not yet explained (doc/failures.rst). The window bench reads offsets of +2.15 and +0.95 mV at tt, +1.91 and +1.50 mV at ss and +0.61 and -0.91 mV at ff for the lower (0.8 V) and upper (VDD - 0.4 V) common mode, and 70, 62 and 69 ns to decide at 1 mV overdrive (schematic of the comparator).
 
 The same run prints these figures beside the rows:
 

@@ -28,6 +28,8 @@ VTESTSTROBE teststrobe 0 pulse(0 {vdd} 41u 0.2n 0.2n 0.9996u 2u 44)
 
 * normal frames from 132 us, 128 us each: LADEN from phase 63 to the middle
 * of the next phase 0, STROBE and RESET_REQ in the second half of phase 63
+* The first frame starts after the hold with LADEN low; every later one, as
+* in the macro, with LADEN still high for its first edge.
 VNORMLADEN normladen 0 pulse(0 {vdd} 258u 0.2n 0.2n 2.9996u 128u 19)
 VNORMSTROBE normstrobe 0 pulse(0 {vdd} 259u 0.2n 0.2n 0.9996u 128u 19)
 XLADEN testladen normladen vss vss vdd vdd laden sky130_fd_sc_hd__or2_1

@@ -194,7 +194,7 @@ XANDHI vdd win_hi vss vss vdd vdd cmp_hi sky130_fd_sc_hd__and2_1
 * 15% apart from edge to edge. trtol 2 keeps the time step short through the
 * window comparators' slow final fall at ff, where one 22 ns step left a
 * hold latch in a state that no input could set.
-.option chgtol=1e-15 trtol=2 klu
+.option chgtol=1e-15 trtol=2 klu bypass=1
 .tran 20n 176u 30u
 
 .control

@@ -47,8 +47,11 @@ XLHI cmp_hi vss vss vdd vdd hi_buf sky130_fd_sc_hd__buf_1
 * trtol 2 as in the test-mode bench: at the default the upper window
 * comparator latched the wrong way within one 3 ns step in some runs. The
 * 200 ns maximum step lengthens the steps between clock edges; at the default
-* trtol it let the ripple counter skip phases.
-.option trtol=2 klu
+* trtol it let the ripple counter skip phases, as did reltol 2e-4. Gear
+* integration took half as long again. Device bypass saves a fifth of the
+* load time and moved C1's frame-2 level by 1 mV at most (tt 100 kHz, ss and
+* ff 200 kHz, by hand).
+.option trtol=2 klu bypass=1
 .tran 20n 292u 0 200n
 
 .control

@@ -9,6 +9,8 @@
 * and the trip point is taken against INN before EN rises. Two more strobes
 * follow with INP well above INN, and in them INN is pulled to VDD as soon as
 * both comparators are ready, as the core's reset of C1 does.
+* The tails mirror from a gate held on its own capacitor, as in the core, and
+* bias_kick_mv is read on the bias gate that the core's array shares.
 
 .param cm_low=0.8 cm_high={vdd - 0.4}
 .param step=1m start=-12m count=24
@@ -27,6 +29,13 @@ IREF vdd bias 50n
 XREFT bias bias ref_drain vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XREFU ref_drain bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCBIAS bias vss sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1
+
+* the tails' own gate, held as in the core: joined to the bias gate while EN
+* and its delayed copy are low, and the comparators see EN through the delay
+XENDLY en vss vss vdd vdd en_d sky130_fd_sc_hd__clkdlybuf4s50_1
+XJOIN en en_d vss vss vss vdd vdd join sky130_fd_sc_hd__o21bai_1
+XTB bias join tailbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCT tailbias vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * EN and CLK for count + 2 strobes, then idle
 VEN ensrc 0 pulse(0 {vdd} {first} 0.2n 0.2n 2.9998u {period})
@@ -107,8 +116,8 @@ XCNH1 inn_hi vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCNH2 inn_hi vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * comparators and their loads (READY goes into the core's reset gate)
-XLO vdd_lo vss bias en clk inp_lo inn_lo out_lo ready_lo cw_window_comparator
-XHI vdd_hi vss bias en clk inp_hi inn_hi out_hi ready_hi cw_window_comparator
+XLO vdd_lo vss tailbias en_d clk inp_lo inn_lo out_lo ready_lo cw_window_comparator
+XHI vdd_hi vss tailbias en_d clk inp_hi inn_hi out_hi ready_hi cw_window_comparator
 XOUTLO out_lo vss vss vdd vdd out_lo_b sky130_fd_sc_hd__inv_1
 XOUTHI out_hi vss vss vdd vdd out_hi_b sky130_fd_sc_hd__inv_1
 

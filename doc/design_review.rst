@@ -242,18 +242,16 @@ crossings of the specification's ranges added C1 to C3.
      - Test mode holds the array drain up through the ladder path and normal
        mode lets it collapse, so the two modes take different packets
      - medium
-     - The normal bench counts the same part in test-mode timing and in whole
-       normal-mode frames, and the window comparators' tails no longer kick
-       the bias gate (A2). Not redesigned further: a normal-mode packet still
-       takes about 5% more charge than a test-mode one, of which the drain
-       refill is about 3%. Neither breaking the ladder path before the packet
-       switch closes nor three times the capacitance on IBIAS removed it
-       (hand runs, doc/failures.rst)
+     - The packet switch closes 3 to 6 ns after PULSE (five resistor units
+       on 0.1 pF and a kit buffer) while the ladder switch opens at PULSE, so
+       the drain has fallen to ground before every packet in both modes. The
+       normal bench counts the same part in test-mode timing and in whole
+       normal-mode frames
      - normal_count_lower_agreement and normal_count_upper_agreement rows;
        the bench's cross_* figures
-     - See the README's results (normal, signoff run). The upper row misses
-       at tt and ss and is listed in signoff/pending, as is the review
-       target (review_d5_mirror_state)
+     - Fixed: see the README's results (normal, CI run). Before the delay a
+       normal-mode packet took about 5% more charge than a test-mode one,
+       and the upper row missed at tt and ss (doc/failures.rst)
    * - D6
      - Pulse 1 of the linearity bench follows a rising edge and pulse 40 a
        falling one, so the step change mixes in the monostable's asymmetry

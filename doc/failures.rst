@@ -315,21 +315,52 @@ gate takes the 8 mV kick itself (hand run).
 Normal-mode packets larger than test-mode packets
 -------------------------------------------------
 
-With the tail kick gone, the whole-frame normal bench reads counts one to two
+With the tail kick gone, the whole-frame normal bench read counts one to two
 pulses below the test-mode counts at tt and ss on the extracted core. The
-C1 crossings interpolated between frames differ in proportion to the count,
+C1 crossings interpolated between frames differed in proportion to the count,
 about 5% of a packet. A small deck on the schematic, with the comparators
-left out and LADEN high for two pulses and low for two, gives normal-mode
-packets 5.6% larger than test-mode ones at tt and 6.0% at ss. In normal mode
-the array's drain rests at ground between pulses and rises about 48 mV when
-a packet starts, so each packet refills it (about 1.4 fC, 3% of a packet),
-and the bias gate rises 1.6 mV for the length of the pulse at ss. The
-cause is not settled. Breaking the ladder path one or two kit delay cells
-before the packet switch closes, so that the test-mode drain falls too, left
-1.2 to 5.6% over the three corners. Three times the capacitance on IBIAS left
-5.6% at ss and 4.6% at tt, so the bias gate's rise is not most of it (hand
-runs of the same deck). Nothing has been built for it yet, and the upper-count
-row stays in signoff/pending.
+left out and LADEN high for two pulses and low for two, gave normal-mode
+packets 5.5% larger than test-mode ones at tt and 5.9% at ss.
+
+Breaking the ladder path one or two kit delay cells before the packet switch
+closes left 1.2 to 4.6% over the three corners, and three times the
+capacitance on IBIAS left 5.6% at ss and 4.6% at tt. Integrating the array's
+and the packet cascode's currents over each pulse at tt then settled the
+cause. Over the 20 ns the array itself takes 38.1 fC in normal mode and
+38.8 fC in test mode, so its current is not what differs. In both modes the
+packet switch dumps the packet cascode's idle source (0.36 V) into the drain
+as it closes. In test mode the drain already sits at 46 mV and that charge
+feeds the array, while in normal mode it has to lift the drain from ground
+first. C1 gives 37.7 fC against 35.8 fC during the pulse, about 2.5 fC of
+drain refill less the array's slightly lower current on a lower drain, and
+3.1 fC after it in both modes (hand runs of the same deck with the device
+currents saved). The bias gate does sit 1.9 mV higher on average through a
+normal-mode pulse, but with the drain lower it buys no current.
+
+The packet switch now closes 3 to 6 ns after PULSE rises, through five
+resistor units on 0.1 pF and a kit buffer, and the ladder switch opens at
+PULSE itself, so in test mode too the drain has fallen to ground before every
+packet, as between normal-mode pulses. In the small deck the two modes then
+differ by 0.8% at tt, 1.4% at ss and -0.5% at ff. Both modes now take the
+refill, so a packet is 8 to 11% larger than before and the counts drop. The
+buffer trips below half VDD, which keeps the switch closed 0.4 to 1.4 ns
+longer than PULSE (a deck of the delay alone).
+
+The first version used a chain of eight clkdlybuf4s50 cells for the delay. It
+worked as well in the small deck, but each cell switching in turn added its
+own burst of time steps, and the deck took 2.6 times the time points. The
+normal bench on the extracted core did not finish in 30 minutes with six other
+runs on the machine.
+
+Normal bench's upper frames started too high
+--------------------------------------------
+
+With the packet delay the counts fell by about a tenth, and at ss the upper
+comparator tripped already in the bench's first upper frame (31 edges), which
+the bench prints as undecided (99) rather than as a count. The upper frames now
+run from 28 edges, the least upper count that the specification allows, to 40.
+Run on the extracted core at ss the bench then reads -1 and 0, the same with
+its longest step halved to 125 ns (signoff sim and a hand run of its deck).
 
 Delay gate leaked 38 nA at ss
 -----------------------------

@@ -332,14 +332,17 @@ def tail_switch(d, cells, ibias_x, x0, y0):
 
 
 def logic_row(d, kit, x0, y0):
-    """Tap, nor2b_1 (XLG), a31oi_1 (XRG), tap: pin centres, each where an mcon fits the cell's li."""
+    """Tap, nor3b_1 (XLG), a31oi_1 (XRG), tap: pin centres, each where an mcon fits the cell's li.
+
+    XLG's A sits high and B and C_N low in their pins, so that A's via stack clears both.
+    """
     tap = kit[KIT + "tapvpwrvgnd_1"]
     d.place(tap, Transform(x0, y0))
-    d.place(kit[KIT + "nor2b_1"], Transform(x0 + 0.46, y0))
-    d.place(kit[KIT + "a31oi_1"], Transform(x0 + 2.76, y0))
-    d.place(tap, Transform(x0 + 5.06, y0))
-    local = {"B_N": (0.69, 1.19), "A": (1.61, 1.19), "ladder_on": (2.395, 2.16),
-             "A3": (2.985, 1.16), "A2": (3.59, 0.75), "A1": (4.0225, 1.555), "B1": (4.85, 1.16), "Y": (4.8, 2.0)}
+    d.place(kit[KIT + "nor3b_1"], Transform(x0 + 0.46, y0))
+    d.place(kit[KIT + "a31oi_1"], Transform(x0 + 3.22, y0))
+    d.place(tap, Transform(x0 + 5.52, y0))
+    local = {"ladder_on": (0.775, 2.16), "B": (1.645, 1.1), "A": (2.105, 1.52), "C_N": (2.62, 1.1),
+             "A3": (3.445, 1.16), "A2": (4.05, 0.75), "A1": (4.4825, 1.555), "B1": (5.31, 1.16), "Y": (5.26, 2.0)}
     pins = {}
     for name, (x, y) in local.items():
         pins[name] = (x0 + x, y0 + y)
@@ -362,6 +365,36 @@ def tracking_row(d, kit, x0, y0):
         d.square("mcon", x0 + x, y0 - y, 0.17)
         d.square("met1", x0 + x, y0 - y, 0.32)
     return pins
+
+
+def buffer_row(d, kit, x0, y0):
+    """Tap, clkdlybuf4s50_1 (XPB) mirrored, tap, over the VSS rail at y0: A faces XCD and X the ring."""
+    tap, buffer = kit[KIT + "tapvpwrvgnd_1"], kit[KIT + "clkdlybuf4s50_1"]
+    right = x0 + 0.46 + 3.68
+    d.place(tap, Transform(x0, y0))
+    d.place(buffer, Transform(right, y0, mirror=True))
+    d.place(tap, Transform(right, y0))
+    pins = {"A": (right - 0.31, y0 + 1.18), "X": (right - 3.47, y0 + 1.18)}
+    for x, y in pins.values():
+        d.square("mcon", x, y, 0.17)
+        d.square("met1", x, y, 0.32)
+    return pins
+
+
+def delay_resistors(d, cells, x0, y0):
+    """XRD1 to XRD5 in a row in the style of the bias filter: PULSE at XRD1's foot, pulse_rc at XRD5's head."""
+    resistor = cells["filter_r"]
+    xs = [x0 + 1.1 * k for k in range(5)]
+    for x in xs:
+        d.place(resistor, Transform(x, y0))
+    for k in (0, 2):
+        d.rect("met1", xs[k] + 0.05, y0 + 12.41, xs[k + 1] + 0.3, y0 + 12.83)
+    for k in (1, 3):
+        d.rect("met1", xs[k] + 0.05, y0 + 0.03, xs[k + 1] + 0.3, y0 + 0.45)
+    foot, head = (xs[0] + 0.175, y0 + 0.2), (xs[-1] + 0.175, y0 + 12.66)
+    for x, y in (foot, head):
+        d.square("met1", x, y, 0.32)
+    return foot, head
 
 
 def reset_switch(d, cells, x0, y0):
@@ -445,11 +478,12 @@ def draw(cells, kit, comparator, out):
     ports = {}
 
     # floor plan: filter under the mirror ring and XCT under the filter, C1 over the ring,
-    # the comparators over C1, the logic rows and XRS beside the ring; edge is where the
-    # side ports end
+    # the comparators over C1, the logic rows, XPB's row and XRS beside the ring, the
+    # packet delay's resistors beside XCF under XCD; edge is where the side ports end
     ring_bottom, ring_top = -3.4, 10.4
     bank_x, bank_y = -1.2, 11.5
-    logic_x, logic_y = 38.0, 0.5
+    logic_x, logic_y = 37.9, 3.22
+    buffer_x, buffer_y = logic_x + 2.76, logic_y - 2 * 2.72
     edge = 52.8
     # ready_lo takes the upper band because it runs beside the BIAS band on the left
     band = {"BIAS": 34.0, "EN": 34.7, "LO": 36.3, "HI": 35.5}
@@ -489,23 +523,59 @@ def draw(cells, kit, comparator, out):
     ports["VCAP"] = ("met4", bank_x + 15.7, bank_y + 4.9)
     ports["VDD"] = ("met3", bank_x + 52.2, bank_y + 19.5)
 
-    # logic rows and reset switch beside the ring
+    # logic rows, XPB's row and reset switch beside the ring
     pins = logic_row(d, kit, logic_x, logic_y)
     tracking = tracking_row(d, kit, logic_x, logic_y)
+    buffer = buffer_row(d, kit, buffer_x, buffer_y)
     drain, gate, well = reset_switch(d, cells, 46.0, 4.5)
     d.rect("met1", right, logic_y - 0.24, logic_x, logic_y + 0.24)
+    d.rect("met1", right, buffer_y - 0.24, buffer_x, buffer_y + 0.24)
 
-    # PULSE on met4 to XLG, ladder_on back on met2 to XSL
-    pulse = (axis - 0.5 - 1.41, base + 0.365)
-    d.stack(*pulse, "met2", "met4")
-    x, y = pins["A"]
-    d.hwire("met4", pulse[0], x, pulse[1], 0.5)
-    d.vwire("met4", x, y, pulse[1], 0.5)
+    # packet delay: resistors right of XCF, XCD over them with its plate joined to XCF's.
+    # The via stacks at XRD5's head and XPB's A keep their met3 pads 1.34 um from XCD's
+    # top plate (capm.2b).
+    foot, head = delay_resistors(d, cells, 47.6, -18.86)
+    capacitor_bank(d, 46.45, -4.4, 1, 1, 7.0, 0)
+    d.rect("met3", 46.15, -5.9, 46.83, -4.7)
+
+    # pulse_rc from XRD5 up into XCD and across to XPB
+    d.stack(*head, "met1", "met4")
+    d.vwire("met4", head[0], head[1], -4.0, 0.5)
+    x, y = buffer["A"]
     d.stack(x, y, "met1", "met4")
-    ports["PULSE"] = ("met4", x, pulse[1])
+    d.hwire("met4", x, 47.0, y, 0.5)
+
+    # pulse_d from XPB up the gap beside the ring on met4, to XLG's B and over to XSC
+    switch_gate = (axis - 0.5 - 1.41, base + 0.365)
+    riser = logic_x - 1.0
+    x, y = buffer["X"]
+    d.hwire("met1", riser, x, y, 0.3)
+    d.stack(riser, y, "met1", "met4")
+    d.vwire("met4", riser, y, switch_gate[1], 0.5)
+    d.hwire("met4", switch_gate[0], riser, switch_gate[1], 0.5)
+    d.stack(*switch_gate, "met2", "met4")
+    x, y = pins["B"]
+    d.hwire("met1", riser, x, y, 0.3)
+    d.stack(riser, y, "met1", "met4")
+
+    # PULSE from XLG's A down on met3 between the pulse_d riser and the rows, then on
+    # met2 under XCF to XRD1's foot
+    x, y = pins["A"]
+    d.stack(x, y, "met1", "met3")
+    pulse_lane = logic_x - 0.25
+    d.hwire("met3", pulse_lane, x, y, 0.3)
+    ports["PULSE"] = ("met3", pulse_lane, y)
+    d.vwire("met3", pulse_lane, -4.3, y, 0.3)
+    d.stack(pulse_lane, -4.3, "met2", "met3")
+    d.vwire("met2", pulse_lane, -6.6, -4.3, 0.3)
+    d.hwire("met2", pulse_lane, foot[0], -6.6, 0.3)
+    d.vwire("met2", foot[0], foot[1], -6.6, 0.3)
+    d.stack(*foot, "met1", "met2")
+
+    # ladder_on back on met2 to XSL
     x, y = pins["ladder_on"]
-    d.hwire("met2", axis + 0.5 + 1.41, x, pulse[1], 0.3)
-    d.vwire("met2", x, y, pulse[1], 0.3)
+    d.hwire("met2", axis + 0.5 + 1.41, x, switch_gate[1], 0.3)
+    d.vwire("met2", x, y, switch_gate[1], 0.3)
     d.stack(x, y, "met1", "met2")
 
     # LADBOT on met3 along the top of the ring
@@ -532,35 +602,40 @@ def draw(cells, kit, comparator, out):
     d.hwire("met2", x, edge, gate[1], 0.3)
     ports["RESET_N"] = ("met2", edge, gate[1])
 
-    # VCAP from XRS to C1, VDD from the logic row to XRS's well ring and C1's plate
+    # VCAP from XRS to C1
     d.vwire("met4", drain[0], drain[1], bank_y + 0.3, 0.5)
-    d.rect("met1", logic_x + 5.52, logic_y + 2.48, well[0] + 0.25, logic_y + 2.96)
-    d.rect("met1", well[0] - 0.25, logic_y + 2.48, well[0] + 0.25, well[1] + 0.16)
-    d.stack(44.5, logic_y + 2.72, "met1", "met4")
-    d.vwire("met4", 44.5, logic_y + 2.72, bank_y - 0.6, 0.5)
-    d.stack(44.5, bank_y - 0.6, "met3", "met4")
-    d.rect("met3", 44.2, bank_y - 0.9, 44.8, bank_y - 0.3)
 
-    # VDD from the second row's rail up to the first's
-    d.rect("met1", logic_x + 7.36, logic_y - 2.96, 45.85, logic_y - 2.48)
-    d.rect("met1", 45.55, logic_y - 2.96, 45.85, logic_y + 2.96)
+    # VDD up a met1 spine from the rail that the tracking row and XPB's row share to the
+    # logic row's and out to XRS's well ring, on to C1's plate on met4. The spine climbs
+    # to met4 above RESET_HOLD, because a met3 pad lower down would come within 1.34 um
+    # of XCD's top plate.
+    spine = logic_x + 7.7
+    d.rect("met1", logic_x + 5.98, logic_y + 2.48, spine, logic_y + 2.96)
+    d.rect("met1", logic_x + 7.36, logic_y - 2.96, spine, logic_y - 2.48)
+    d.rect("met1", spine - 0.16, logic_y - 2.96, spine + 0.16, logic_y + 2.96)
+    d.hwire("met1", spine, well[0], well[1], 0.32)
+    d.stack(spine, logic_y + 2.28, "met1", "met4")
+    d.vwire("met4", spine, logic_y + 2.28, bank_y - 0.6, 0.5)
+    d.stack(spine, bank_y - 0.6, "met3", "met4")
+    d.rect("met3", spine - 0.3, bank_y - 0.9, spine + 0.3, bank_y - 0.3)
 
     # LADEN to XLG, XDL and XTK; laden_d from XDL to XTK
-    x, y = pins["B_N"]
+    x, y = pins["C_N"]
+    lane = logic_y - 0.7
     d.stack(x, y, "met1", "met2")
-    d.vwire("met2", x, -0.2, y, 0.3)
-    d.hwire("met2", x, edge, -0.2, 0.3)
-    ports["LADEN"] = ("met2", edge, -0.2)
-    d.stack(41.27, -0.2, "met1", "met2")
-    d.vwire("met1", 41.27, -0.2, -0.76, 0.3)
-    d.rect("met1", tracking["A1"][0] - 0.16, -0.995, tracking["A"][0] + 0.16, -0.52)
+    d.vwire("met2", x, lane, y, 0.3)
+    d.hwire("met2", x, edge, lane, 0.3)
+    ports["LADEN"] = ("met2", edge, lane)
+    d.stack(logic_x + 3.27, lane, "met1", "met2")
+    d.vwire("met1", logic_x + 3.27, lane, logic_y - 1.26, 0.3)
+    d.rect("met1", tracking["A1"][0] - 0.16, logic_y - 1.495, tracking["A"][0] + 0.16, logic_y - 1.02)
     delayed = tracking["X"]
     for x, y in (tracking["A2"], delayed):
         d.stack(x, y, "met1", "met2")
     d.hwire("met2", tracking["A2"][0], delayed[0], tracking["A2"][1], 0.3)
     d.vwire("met2", delayed[0], delayed[1], tracking["A2"][1], 0.3)
 
-    # track under the ring to XTB's gate, clear of both bias lines
+    # track past XPB's row and under the ring to XTB's gate, clear of both bias lines
     x, y = tracking["Y"]
     d.stack(x, y, "met1", "met2")
     d.vwire("met2", x, track[1], y, 0.3)
@@ -603,9 +678,9 @@ def draw(cells, kit, comparator, out):
         if side == "LO":
             # round XRG's A1 pad, clear of the other READY line
             d.hwire("met2", x - 0.14, x, y, 0.3)
-            d.vwire("met2", x - 0.14, y, 3.0, 0.3)
-            d.hwire("met2", x - 0.14, x + 0.71, 3.0, 0.3)
-            x, y = x + 0.71, 3.0
+            d.vwire("met2", x - 0.14, y, logic_y + 2.5, 0.3)
+            d.hwire("met2", x - 0.14, x + 0.71, logic_y + 2.5, 0.3)
+            x, y = x + 0.71, logic_y + 2.5
         d.vwire("met2", x, y, band[side], 0.3)
         d.stack(x, band[side], "met2", "met3")
         stack_x, ready_y, metal = found[side, "READY"]

@@ -57,9 +57,28 @@ XU39 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 p
 XU40 drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
 
 * steering, the packet has priority over the ladder
-XSC drain PULSE source_c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The packet switch closes 3 to 6 ns after PULSE rises (RC and buffer), while
+* the ladder switch opens at once, so in test mode too the array drain has
+* fallen to ground before a packet starts, as it rests between normal-mode
+* pulses. Without the delay each normal-mode packet refilled the drain (about
+* 2.5 fC, 6% of a packet, at tt) and test mode read counts 1 to 2 high.
+XSC drain pulse_d source_c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSL drain ladder_on source_l VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XLG PULSE LADEN VSS VSS VDD VDD ladder_on sky130_fd_sc_hd__nor2b_1
+* ladder on while LADEN is high and neither PULSE nor its delayed copy is
+XLG PULSE pulse_d LADEN VSS VSS VDD VDD ladder_on sky130_fd_sc_hd__nor3b_1
+
+* packet delay, 48 kOhm on 0.1 pF
+* One RC stage switches once per edge; a chain of eight kit delay cells did
+* the same job but took 2.6 times the simulator's time points per pulse. The
+* buffer trips below half VDD, so the switch stays closed 0.4 to 1.4 ns
+* longer than PULSE.
+XRD1 PULSE delay1 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRD2 delay1 delay2 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRD3 delay2 delay3 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRD4 delay3 delay4 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XRD5 delay4 pulse_rc VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+XCD pulse_rc VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XPB pulse_rc VSS VSS VDD VDD pulse_d sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * cascodes above the switches, so VCAP and LADBOT never see the switched node
 XKC VCAP cascode source_c VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -9,7 +9,7 @@ on the schematic, unless said otherwise. A second reading of the plan, made
 later, added S1 to S3. The time-shared mirror and the window comparators' biased tails
 changed the plan after it was reviewed, and A1 and A2 keep what was found on
 them. A review of the first whole circuit added D1 to D7, and the runs at the
-crossings of the specification's ranges added C1 to C3.
+crossings of the specification's ranges added C1 to C4.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +27,11 @@ crossings of the specification's ranges added C1 to C3.
      - high
      - Switch below one shared wide-swing cascode per array, Q_x under 3 fC
      - linearity (step_first_mv, step_last_mv, qx_fc); testmode at three corners
-     - Met at ss: step 22.68 mV at the first pulse and 21.11 mV at the
-       fortieth, change 6.89%; Q_x 1.82 and 0.39 fC (linearity, ss, signoff
-       run)
+     - Met at ss with the core extracted: step 23.19 mV at the first pulse
+       and 21.82 mV at the fortieth, change 5.93%; Q_x 2.99 and 1.79 fC
+       (linearity, ss, CI run). Since D5 every packet refills the drain and
+       the packet switch stays closed about 1 ns longer than PULSE, so Q_x is
+       close to its 3 fC line
    * - R2
      - Hysteresis plus offset above 15.5 mV loses half-cycles of a 200 kHz
        tone sampled at 18 and 162 degrees, and WAKE rises
@@ -134,11 +136,11 @@ crossings of the specification's ranges added C1 to C3.
      - Bias kick under 0.3 mV per pulse
      - linearity step_first_mv; testmode against wake counts
      - Open: the kick from the window comparators' tails is gone (A2), but
-       each normal-mode packet still lifts the bias gate about 1.6 mV at ss
-       as the collapsed array drain rises (small deck by hand), and the
-       linearity bench reads the
-       first pulse's kick in the README's results (linearity, signoff run),
-       against the 0.3 mV target. See D5
+       each packet still lifts the bias gate as the collapsed array drain
+       rises, 1.9 mV on average over a normal-mode pulse at tt (small deck by
+       hand), and the linearity bench reads the first pulse's kick in the
+       README's results (linearity, CI run), against the 0.3 mV target. Since
+       D5 both modes take the same kick, so the test-mode counts carry it too
    * - S1
      - C1 is not recharged before the first test-mode frame, so a part that
        has just run a normal frame reads half its lower count
@@ -270,18 +272,22 @@ crossings of the specification's ranges added C1 to C3.
        saves about a tenth of each run, but it now needs trtol 2, which costs
        more, and four wake runs were added
      - CI log, minutes of each run
-     - Open: the wake, test-mode and linearity decks now use ngspice's KLU
-       solver (1.5 times faster on the wake deck). The CI run took 54 minutes
-       on 8 cores, 350.4 run minutes in 137 runs against 478.0 before, the
-       longest a wake run of 17.7 minutes (signoff/pending,
-       review_d7_wake_minutes)
+     - Open: the wake, test-mode, linearity and normal decks use ngspice's KLU
+       solver (1.5 times faster on the wake deck) and device bypass (a fifth
+       less load time). Looser tolerances were tried on the wake deck and
+       dropped: at reltol 2e-4 or 4e-4, or at the default trtol, the ripple
+       counter skipped phases, and gear integration took half as long again
+       (hand runs at tt, 100 kHz). The CI run took 66 minutes on 8 cores, 402.1
+       run minutes in 137 runs (478.0 before KLU), and its tail is the three
+       normal-bench runs of 21 minutes, which now play 22 frames
+       (signoff/pending, review_d7_wake_minutes)
    * - C1
-     - At ss, 1.98 V, -20 C and at ff, 1.62 V, 85 C the step changes by 12.73
-       and 14.31% from pulse 1 to pulse 40
+     - At ss, 1.98 V, -20 C and at ff, 1.62 V, 85 C the step changes by 12.77
+       and 14.36% from pulse 1 to pulse 40
      - medium
      - Not mended yet: the monostable's sense trip sits at 0.473 and 0.528 VDD
        there, so rising and falling pulses differ by 13 and 16%; the
-       same-polarity changes are 1.1 to 4.3%
+       same-polarity changes are 1.2 to 4.4%
      - make crossings (doc/crossings.rst)
      - Open (signoff/pending, crossing_linearity_ss_hv and
        crossing_linearity_ff_lv)
@@ -293,9 +299,19 @@ crossings of the specification's ranges added C1 to C3.
      - make crossings
      - Open (signoff/pending, crossing_hysteresis_ss_hv)
    * - C3
+     - At ss, 1.62 V, -20 C with low R and C the test-mode counts are 16 and
+       30, below the 10% stretch rows (17.3 and 31.1)
+     - low
+     - Not mended yet: the drain refill that both modes now take (D5) and the
+       packet switch's window, about 1.4 ns longer than PULSE at ss, do not
+       scale with R_m C_m, and this crossing has the shortest pulse. The
+       specification's 15 to 23 and 28 to 42 hold
+     - make crossings
+     - Open (signoff/pending, crossing_testmode_ss_rc_low)
+   * - C4
      - Every other block and bench at the four crossings
      - medium
      - None needed
      - make crossings
-     - Met: slicer, window, droop and the test-mode counts at all four
+     - Met: slicer, window, droop and the test-mode counts at the other three
        crossings (doc/crossings.rst)

@@ -323,7 +323,7 @@ left out and LADEN high for two pulses and low for two, gave normal-mode
 packets 5.5% larger than test-mode ones at tt and 5.9% at ss.
 
 Breaking the ladder path one or two kit delay cells before the packet switch
-closes left 1.2 to 4.6% over the three corners, and three times the
+closes left 1.2 to 5.6% over the three corners, and three times the
 capacitance on IBIAS left 5.6% at ss and 4.6% at tt. Integrating the array's
 and the packet cascode's currents over each pulse at tt then settled the
 cause. Over the 20 ns the array itself takes 38.1 fC in normal mode and
@@ -331,7 +331,8 @@ cause. Over the 20 ns the array itself takes 38.1 fC in normal mode and
 packet switch dumps the packet cascode's idle source (0.36 V) into the drain
 as it closes. In test mode the drain already sits at 46 mV and that charge
 feeds the array, while in normal mode it has to lift the drain from ground
-first. C1 gives 37.7 fC against 35.8 fC during the pulse, about 2.5 fC of
+first. C1 gives 37.7 fC in normal mode and 35.8 fC in test mode during the
+pulse, about 2.5 fC of
 drain refill less the array's slightly lower current on a lower drain, and
 3.1 fC after it in both modes (hand runs of the same deck with the device
 currents saved). The bias gate does sit 1.9 mV higher on average through a
@@ -342,12 +343,12 @@ resistor units on 0.1 pF and a kit buffer, and the ladder switch opens at
 PULSE itself, so in test mode too the drain has fallen to ground before every
 packet, as between normal-mode pulses. In the small deck the two modes then
 differ by 0.8% at tt, 1.4% at ss and -0.5% at ff. Both modes now take the
-refill, so a packet is 8 to 11% larger than before and the counts drop. The
+refill, so a packet is 7 to 11% larger than before and the counts drop. The
 buffer trips below half VDD, which keeps the switch closed 0.4 to 1.4 ns
 longer than PULSE (a deck of the delay alone).
 
 The first version used a chain of eight clkdlybuf4s50 cells for the delay. It
-worked as well in the small deck, but each cell switching in turn added its
+worked about as well in the small deck, but each cell switching in turn added its
 own burst of time steps, and the deck took 2.6 times the time points. The
 normal bench on the extracted core did not finish in 30 minutes with six other
 runs on the machine.

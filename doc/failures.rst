@@ -332,8 +332,8 @@ packet switch dumps the packet cascode's idle source (0.36 V) into the drain
 as it closes. In test mode the drain already sits at 46 mV and that charge
 feeds the array, while in normal mode it has to lift the drain from ground
 first. C1 gives 37.7 fC in normal mode and 35.8 fC in test mode during the
-pulse, about 2.5 fC of
-drain refill less the array's slightly lower current on a lower drain, and
+pulse, about 2.5 fC of drain refill less the array's slightly lower current
+on a lower drain, and
 3.1 fC after it in both modes (hand runs of the same deck with the device
 currents saved). The bias gate does sit 1.9 mV higher on average through a
 normal-mode pulse, but with the drain lower it buys no current.

@@ -51,10 +51,11 @@ check: rtl sizing test signoff
 test: | $(VENV_PYTHON)
 	$(VENV_PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+# command benches (the model) run in the project's venv
+signoff: rtl layout | $(VENV_PYTHON)
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		$(SIGNOFF) run $$config || status=1; \
+		PATH="$(CURDIR)/.venv/bin:$$PATH" $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges,
@@ -122,3 +123,41 @@ build/layout/cw_window_comparator.gds: layout/window_comparator.py | $(VENV_PYTH
 
 clean:
 	rm -rf build
+
+# the sequencer through the stock OpenROAD flow, timed one Liberty corner at a time
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
+# error model: block simulations at each corner without the test-mode deck,
+# then the model's long records into doc/model.rst and three plots; never run
+# by CI. make -j2 model-records takes two runs at a time, and MODEL_AT=
+# transistors=1 adds the test-mode deck to each corner (about 5 minutes more).
+MODEL_CORNERS := tt ss ff
+MODEL_AT ?= transistors=0
+MODEL_SEEDS ?= 5
+MODEL_PARAMETERS := $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/model_parameters.json)
+MODEL_SOURCES := crestwake/model.py crestwake/model_bench.py $(wildcard benches/model/*.sp) $(crossing_core) spice/cw_input_comparator.spice
+
+.PHONY: model-records
+model-records: $(MODEL_PARAMETERS) build/model/mismatch/widths.json scripts/model_records.py | $(VENV_PYTHON)
+	$(VENV_PYTHON) scripts/model_records.py --runs build/model --out doc --at $(MODEL_AT)
+
+# signoff empties its folder, so the parameters and figures are copied out
+build/model/%/model_parameters.json: $(MODEL_SOURCES) build/layout/cw_core.gds | $(VENV_PYTHON)
+	@mkdir -p build/model/$*
+	PATH="$(CURDIR)/.venv/bin:$$PATH" $(SIGNOFF) sim signoff/crestwake.toml model --corner $* --samples 0 --at $(MODEL_AT) \
+		--out build/model/$*/run > build/model/$*/figures.txt 2>&1 || { cat build/model/$*/figures.txt; exit 1; }
+	cp build/model/$*/run/spec/model/$*_transistors_*/model_parameters.json $@
+
+# pulse widths over mismatch samples at tt, on the netlist of the tt run
+build/model/mismatch/widths.json: build/model/tt/model_parameters.json | $(VENV_PYTHON)
+	$(VENV_PYTHON) -m crestwake.model_bench --mismatch tt --seeds $(MODEL_SEEDS) \
+		--netlist $$(ls build/model/tt/run/spec/model/tt_transistors_*/cells.spice) --out build/model/mismatch
+
+# datasheet and its plots from the last signoff run of make check
+RUNS ?= build/signoff
+RUN_NAME ?= signoff run of make check
+.PHONY: datasheet
+datasheet: | $(VENV_PYTHON)
+	$(VENV_PYTHON) scripts/datasheet.py --runs $(RUNS) --run-name "$(RUN_NAME)" --out doc

@@ -9,8 +9,9 @@
 * RESET_REQ are high in the second half of phase 63, so that the comparators
 * decide, C1 is reset and the next frame starts from VDD. The normal-mode
 * count is the fewest edges of a frame whose strobe shows the comparator
-* tripped. The frames cover 15 to 23 edges for the lower edge and 28 to 40
-* for the upper; a count outside them prints as undecided (99).
+* tripped. The frames cover 15 to 21 edges for the lower edge and 29 to 38
+* for the upper, around the counts that the corners give; a count outside
+* them prints as undecided (99).
 * No clock runs here: every control is a kit buffer driven from a source.
 
 * supplies
@@ -30,8 +31,8 @@ VTESTSTROBE teststrobe 0 pulse(0 {vdd} 41u 0.2n 0.2n 0.9996u 2u 44)
 * of the next phase 0, STROBE and RESET_REQ in the second half of phase 63
 * The first frame starts after the hold with LADEN low; every later one, as
 * in the macro, with LADEN still high for its first edge.
-VNORMLADEN normladen 0 pulse(0 {vdd} 258u 0.2n 0.2n 2.9996u 128u 22)
-VNORMSTROBE normstrobe 0 pulse(0 {vdd} 259u 0.2n 0.2n 0.9996u 128u 22)
+VNORMLADEN normladen 0 pulse(0 {vdd} 258u 0.2n 0.2n 2.9996u 128u 17)
+VNORMSTROBE normstrobe 0 pulse(0 {vdd} 259u 0.2n 0.2n 0.9996u 128u 17)
 XLADEN testladen normladen vss vss vdd vdd laden sky130_fd_sc_hd__or2_1
 XSTROBE teststrobe normstrobe vss vss vdd vdd strobe sky130_fd_sc_hd__or2_1
 XREQ normstrobe vss vss vdd vdd reset_req sky130_fd_sc_hd__buf_1
@@ -48,21 +49,16 @@ VTICK4 tick4 tick3 pulse(0 {vdd} 516.1u 0.2n 0.2n 0.5u {128e-6/18} 18)
 VTICK5 tick5 tick4 pulse(0 {vdd} 644.1u 0.2n 0.2n 0.5u {128e-6/19} 19)
 VTICK6 tick6 tick5 pulse(0 {vdd} 772.1u 0.2n 0.2n 0.5u {128e-6/20} 20)
 VTICK7 tick7 tick6 pulse(0 {vdd} 900.1u 0.2n 0.2n 0.5u {128e-6/21} 21)
-VTICK8 tick8 tick7 pulse(0 {vdd} 1028.1u 0.2n 0.2n 0.5u {128e-6/22} 22)
-VTICK9 tick9 tick8 pulse(0 {vdd} 1156.1u 0.2n 0.2n 0.5u {128e-6/23} 23)
-VTICK10 tick10 tick9 pulse(0 {vdd} 1284.1u 0.2n 0.2n 0.5u {128e-6/28} 28)
-VTICK11 tick11 tick10 pulse(0 {vdd} 1412.1u 0.2n 0.2n 0.5u {128e-6/29} 29)
-VTICK12 tick12 tick11 pulse(0 {vdd} 1540.1u 0.2n 0.2n 0.5u {128e-6/30} 30)
-VTICK13 tick13 tick12 pulse(0 {vdd} 1668.1u 0.2n 0.2n 0.5u {128e-6/31} 31)
-VTICK14 tick14 tick13 pulse(0 {vdd} 1796.1u 0.2n 0.2n 0.5u {128e-6/32} 32)
-VTICK15 tick15 tick14 pulse(0 {vdd} 1924.1u 0.2n 0.2n 0.5u {128e-6/33} 33)
-VTICK16 tick16 tick15 pulse(0 {vdd} 2052.1u 0.2n 0.2n 0.5u {128e-6/34} 34)
-VTICK17 tick17 tick16 pulse(0 {vdd} 2180.1u 0.2n 0.2n 0.5u {128e-6/35} 35)
-VTICK18 tick18 tick17 pulse(0 {vdd} 2308.1u 0.2n 0.2n 0.5u {128e-6/36} 36)
-VTICK19 tick19 tick18 pulse(0 {vdd} 2436.1u 0.2n 0.2n 0.5u {128e-6/37} 37)
-VTICK20 tick20 tick19 pulse(0 {vdd} 2564.1u 0.2n 0.2n 0.5u {128e-6/38} 38)
-VTICK21 tick21 tick20 pulse(0 {vdd} 2692.1u 0.2n 0.2n 0.5u {128e-6/39} 39)
-VTICK22 ticksrc tick21 pulse(0 {vdd} 2820.1u 0.2n 0.2n 0.5u {128e-6/40} 40)
+VTICK8 tick8 tick7 pulse(0 {vdd} 1028.1u 0.2n 0.2n 0.5u {128e-6/29} 29)
+VTICK9 tick9 tick8 pulse(0 {vdd} 1156.1u 0.2n 0.2n 0.5u {128e-6/30} 30)
+VTICK10 tick10 tick9 pulse(0 {vdd} 1284.1u 0.2n 0.2n 0.5u {128e-6/31} 31)
+VTICK11 tick11 tick10 pulse(0 {vdd} 1412.1u 0.2n 0.2n 0.5u {128e-6/32} 32)
+VTICK12 tick12 tick11 pulse(0 {vdd} 1540.1u 0.2n 0.2n 0.5u {128e-6/33} 33)
+VTICK13 tick13 tick12 pulse(0 {vdd} 1668.1u 0.2n 0.2n 0.5u {128e-6/34} 34)
+VTICK14 tick14 tick13 pulse(0 {vdd} 1796.1u 0.2n 0.2n 0.5u {128e-6/35} 35)
+VTICK15 tick15 tick14 pulse(0 {vdd} 1924.1u 0.2n 0.2n 0.5u {128e-6/36} 36)
+VTICK16 tick16 tick15 pulse(0 {vdd} 2052.1u 0.2n 0.2n 0.5u {128e-6/37} 37)
+VTICK17 ticksrc tick16 pulse(0 {vdd} 2180.1u 0.2n 0.2n 0.5u {128e-6/38} 38)
 XTICKBUF ticksrc vss vss vdd vdd tick sky130_fd_sc_hd__buf_1
 XTOGGLE tick edge_b vss vss vdd vdd edge edge_b sky130_fd_sc_hd__dfxbp_1
 
@@ -80,7 +76,7 @@ XLOADHI win_hi vss vss vdd vdd hi_buf sky130_fd_sc_hd__buf_1
 * charge and truncation tolerances as in the test-mode bench; no clock runs,
 * so a 250 ns longest step costs little where nothing switches
 .option chgtol=1e-15 trtol=2 klu bypass=1
-.tran 20n 2950u 30u 250n
+.tran 20n 2318u 30u 250n
 
 .control
 run
@@ -125,7 +121,7 @@ print cross_lower_test cross_upper_test
 * normal frames: frame j, from 0, strobes from 259 us + 128 us j; a count
 * is decided only by a frame of its own group that trips after one of the
 * same group that does not
-compose edges values 15 16 17 18 19 20 21 22 23 28 29 30 31 32 33 34 35 36 37 38 39 40
+compose edges values 15 16 17 18 19 20 21 29 30 31 32 33 34 35 36 37 38
 let count_lower_normal = 0
 let count_upper_normal = 0
 let lower_first = 0
@@ -137,19 +133,19 @@ let cross_upper_normal = 0
 let previous_lo = 0
 let previous_hi = 0
 let j = 0
-while j lt 22
+while j lt 17
   let read_normal = 259.9e-6 + 128e-6 * j
   meas tran lo_normal find v(win_lo) at=$&read_normal
   meas tran hi_normal find v(win_hi) at=$&read_normal
-  if (j lt 9) and (count_lower_normal eq 0) and (lo_normal gt vh)
+  if (j lt 7) and (count_lower_normal eq 0) and (lo_normal gt vh)
     let count_lower_normal = edges[j]
     if j eq 0
       let lower_first = 1
     end
   end
-  if (j ge 9) and (count_upper_normal eq 0) and (hi_normal gt vh)
+  if (j ge 7) and (count_upper_normal eq 0) and (hi_normal gt vh)
     let count_upper_normal = edges[j]
-    if j eq 9
+    if j eq 7
       let upper_first = 1
     end
   end
@@ -165,10 +161,10 @@ while j lt 22
   meas tran hi_frame find v(tap_hi) at=$&before
   let margin_lo = vcap_frame - lo_frame
   let margin_hi = vcap_frame - hi_frame
-  if (j gt 0) and (j ne 9) and (margin_lo le 0) and (previous_lo gt 0) and (cross_lower_normal eq 0)
+  if (j gt 0) and (j ne 7) and (margin_lo le 0) and (previous_lo gt 0) and (cross_lower_normal eq 0)
     let cross_lower_normal = edges[j] - margin_lo / (margin_lo - previous_lo)
   end
-  if (j gt 0) and (j ne 9) and (margin_hi le 0) and (previous_hi gt 0) and (cross_upper_normal eq 0)
+  if (j gt 0) and (j ne 7) and (margin_hi le 0) and (previous_hi gt 0) and (cross_upper_normal eq 0)
     let cross_upper_normal = edges[j] - margin_hi / (margin_hi - previous_hi)
   end
   let previous_lo = margin_lo

@@ -7,6 +7,11 @@
 * tone phase at the rising CLK edges: 18 degrees puts two samples of a
 * 200 kHz half-cycle at 18 and 162 degrees, the worst case for the slicer
 .param phase=18
+* a tone that starts inside a frame, and TM raised with TIN toggling once a
+* clock; the defaults lie beyond the run
+.param start=0
+.param tm_at=1
+.param tin_start=1
 
 * supplies, ramped from zero
 VVDD vdd 0 pwl(0 0 2u {vdd})
@@ -25,14 +30,16 @@ VRST rstsrc 0 pwl(0 0 20.5u 0 20.5002u {vdd})
 XRSTBUF rstsrc vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_1
 
 * tone and reference, each through 10 kOhm
-VIN insrc 0 sin(0.9 {amp} {fin} 0 0 {phase})
+VIN insrc 0 sin(0.9 {amp} {fin} {start} 0 {phase})
 RIN insrc in 10k
 VREFSRC refsrc 0 0.9
 RREF refsrc vref 10k
 
-* test pins held low through 10 kOhm
-RTM tm vss 10k
-RTIN tin vss 10k
+* test pins through 10 kOhm, low unless a case raises them
+VTM tmsrc 0 pwl(0 0 {tm_at} 0 {tm_at + 0.2n} {vdd})
+RTM tmsrc tm 10k
+VTIN tinsrc 0 pulse(0 {vdd} {tin_start} 0.2n 0.2n 1.9998u 4u)
+RTIN tinsrc tin 10k
 
 XDUT vdd vss clk rst_n in vref ibias tm tin wake cmp_lo cmp_hi crestwake
 
@@ -59,11 +66,19 @@ run
 let vh = 0.5 * v(vdd)[length(v(vdd)) - 1]
 let supply = 2 * vh
 
-* frame ends from STROBE, WAKE read 5 us after each
+* C1 and the strobe over the run, for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata wake_vcap.txt v(xdut.vcap) v(xdut.strobe) v(wake)
+
+* frame ends from STROBE, WAKE read 5 us after the next frame starts
+* (RESET_N rising), which also holds when TM strobes every clock
 meas tran frame1_end when v(xdut.strobe)=$&vh fall=1
 meas tran frame2_end when v(xdut.strobe)=$&vh fall=2
-let read1 = frame1_end + 5u
-let read2 = frame2_end + 5u
+meas tran frame2_start when v(xdut.reset_n)=$&vh rise=2
+meas tran frame3_start when v(xdut.reset_n)=$&vh rise=3
+let read1 = frame2_start + 5u
+let read2 = frame3_start + 5u
 meas tran wake1 find v(wake) at=$&read1
 meas tran wake2 find v(wake) at=$&read2
 let high1 = wake1 gt vh
@@ -125,15 +140,28 @@ print win_lo_frame2
 print win_hi_frame2
 
 * least time from RESET_N rising to the next pulse
+* A weak or absent tone gives no pulse after a release; the measure then
+* keeps its preset and the figure reads 0, while WAKE and power still print.
 meas tran release1 when v(xdut.reset_n)=$&vh rise=1
 meas tran release2 when v(xdut.reset_n)=$&vh rise=2
+let next1 = 0
+let next2 = 0
 meas tran next1 when v(xdut.pulse)=$&vh rise=1 td=$&release1
 meas tran next2 when v(xdut.pulse)=$&vh rise=1 td=$&release2
-let gap1 = (next1 - release1) * 1e9
-let gap2 = (next2 - release2) * 1e9
+let gap1 = 1e9
+let gap2 = 1e9
+if next1 gt release1
+  let gap1 = (next1 - release1) * 1e9
+end
+if next2 gt release2
+  let gap2 = (next2 - release2) * 1e9
+end
 let reset_to_pulse_ns = gap1
 if gap2 lt gap1
   let reset_to_pulse_ns = gap2
+end
+if reset_to_pulse_ns ge 1e9
+  let reset_to_pulse_ns = 0
 end
 print reset_to_pulse_ns
 

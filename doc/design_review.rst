@@ -8,8 +8,9 @@ Runs are ``signoff sim`` runs of signoff/crestwake.toml at the corner named,
 on the schematic, unless said otherwise. A second reading of the plan, made
 later, added S1 to S3. The time-shared mirror and the window comparators' biased tails
 changed the plan after it was reviewed, and A1 and A2 keep what was found on
-them. A review of the first whole circuit added D1 to D7, and the runs at the
-crossings of the specification's ranges added C1 to C4.
+them. A review of the first whole circuit added D1 to D7, a review of the
+circuit with its core drawn added E1 to E8, and the runs at the crossings of
+the specification's ranges added C1 to C4.
 
 .. list-table::
    :header-rows: 1
@@ -59,10 +60,10 @@ crossings of the specification's ranges added C1 to C4.
      - Ripple counter, long-channel second inverter, power counted from VDD,
        IBIAS and the CLK pin
      - wake at tt prints each block's power beside power_uw
-     - Met at tt: 0.843 uW, of which input comparator 226, monostable 114,
-       core 101, ladder 79, sequencer 146, reference 90 and CLK pin 87 nW
-       (wake, tt, 100 kHz, CI run). The input comparator is over its 100
-       nW line
+     - Met at tt: 0.948 uW, of which input comparator 226, monostable 186,
+       core 124, ladder 79, sequencer 156, reference 90 and CLK pin 88 nW
+       (wake, tt, 100 kHz, CI run at commit 0026c19). The input comparator
+       is over its 100 nW line
    * - R5
      - Minimum-length reset PMOS leaks into a low VCAP at ff 85 C
      - high
@@ -103,18 +104,17 @@ crossings of the specification's ranges added C1 to C4.
      - medium
      - Systematic terms centred by R_m and C_m, spread terms budgeted apart
      - testmode counts at three corners and over 10 samples
-     - Counts 20 and 36, 19 and 35, 20 and 36 at tt, ss and ff, and 19 to 20
-       and 35 to 36 over 10 samples (testmode, signoff run)
+     - Counts 19 and 34, 18 and 32, 20 and 35 at tt, ss and ff, and 18 to 20
+       and 33 to 36 over 10 samples (testmode, core extracted, CI run at
+       commit 0026c19); the model's breakdown by source is in doc/model.rst
    * - R10
      - CPU budget counted the longest run, not the whole CI set
      - medium
      - Only the wake bench simulates the whole macro
      - CI log, minutes of each run
-     - The longest runs, wake at ff and tt with 200 kHz, took 11.2 minutes
-       and the wake runs at ss 8.7 to 11.0 minutes, one thread each; the
-       whole CI took 29 minutes on 8 cores, with each run's minutes in its
-       log (CI run). An earlier CI run of the same circuits took 33
-       minutes, its longest run 14.0
+     - The whole CI took 77 minutes on 8 cores, 490.7 run minutes in 188
+       runs, the longest a wake run at ss with 200 kHz of 21.6 minutes, with
+       each run's minutes in its log (CI run at commit 0026c19). See D7 and E5
    * - R11
      - Linearity bench fed ideal 20 ns pulses and hid the headroom loss at ss
      - medium
@@ -158,7 +158,10 @@ crossings of the specification's ranges added C1 to C4.
      - A frame in which SLICE changed on three consecutive clocks never
        raises WAKE (beat guard in the sequencer)
      - 249 and 249.5 kHz cases of the logic and model benches
-     - Beat guard in rtl/cw_sequencer.sv. The 249 and 249.5 kHz cases are not run yet: the logic and model benches are not built (signoff/pending)
+     - Met: the beat rule is now part of the frame guard. The logic bench
+       holds 249 and 249.5 kHz, 50 mV over at least 20 frames with no WAKE
+       (logic_bench row), and the model's false-wake map gives no wake at
+       either frequency at any corner (make model-records, doc/model.rst)
    * - S3
      - LADEN falling with the strobe lets TAP_HI rise while the comparators
        decide
@@ -223,15 +226,28 @@ crossings of the specification's ranges added C1 to C4.
    * - D2
      - A 200 kHz, 12 mV tone loses half-cycles and gives an in-band count
      - high
-     - Frame guard in the sequencer, with the logic bench
-     - wake at 200 kHz, 12 mV; logic bench
-     - Open, in signoff/pending (review_d2_weak_tone)
+     - Frame guard in the sequencer: a frame that holds an interval of one
+       clock between SLICE changes beside one of three clocks or more never
+       raises WAKE
+     - reject_weak_200k_tt row; logic bench; model's false-wake map
+     - Fixed at 200 kHz, 12 mV: C1 falls 505 mV and WIN_LO is high at the
+       frame-2 decision, WAKE stays low (wake, tt, core extracted, CI run
+       at commit 0026c19). The logic bench sweeps 30 to 250 kHz at 7, 12 and 50 mV. Weak
+       tones of 5 to 10 mV at 135.5 to 144.5 kHz still wake in the model,
+       because they lose half-cycles into intervals of 2 and 3 clocks, as an
+       in-band tone gives (signoff/pending, model_false_wake_rate)
    * - D3
      - A 150 kHz tone that starts inside a frame gives an in-band count
      - high
-     - Guard on tones present through the whole frame, with the logic bench
-     - wake with a gated 150 kHz tone; logic bench
-     - Open, in signoff/pending (review_d3_gated_tone)
+     - The same frame guard: a tone above the band always gives intervals of
+       one clock, and a start or stop inside the frame gives one of three or
+       more, the open interval at the frame's end included
+     - reject_gated_150k_tt row; logic bench; model's gated tones
+     - Fixed: the 150 kHz tone starting at phase 24 of frame 2 drops C1
+       448 mV and WAKE stays low (wake, tt, core extracted, CI run at commit 0026c19). The
+       model finds no wake from tones that start or stop at any phase at tt
+       and ss; at ff a 140 kHz tone that stops at phase 63 wakes, which is the
+       band edge of E1, not the guard (make model-records)
    * - D4
      - The 200 kHz reject case is decided by the beat guard, so no normal-mode
        run tested the upper comparator
@@ -277,10 +293,86 @@ crossings of the specification's ranges added C1 to C4.
        less load time). Looser tolerances were tried on the wake deck and
        dropped: at reltol 2e-4 or 4e-4, or at the default trtol, the ripple
        counter skipped phases, and gear integration took half as long again
-       (hand runs at tt, 100 kHz). The CI run took 66 minutes on 8 cores, 402.1
-       run minutes in 137 runs (478.0 before KLU), and its tail is the three
-       normal-bench runs of 21 minutes, which now play 22 frames
-       (signoff/pending, review_d7_wake_minutes)
+       (hand runs at tt, 100 kHz). The normal bench now plays 17 frames, 16
+       minutes a run. With the model, logic and flow benches and three more
+       whole-macro cases the CI run took 77 minutes on 8 cores, 490.7 run
+       minutes in 188 runs (CI run at commit 0026c19; 402.1 in 137 runs
+       before), so the row stays open (signoff/pending, review_d7_wake_minutes)
+   * - E1
+     - The normal-mode band sits low, most at ss
+     - high
+     - Not mended yet (next circuit work): end the packet with PULSE, remove
+       the fixed excess at its cause, then centre R1, R2 or R_m at tt
+     - normal bench crossings; model's transfer curve
+     - Open (signoff/pending, review_e1_band_low). The model puts the 50 mV
+       band edges at 72.3 to 134.8 kHz at tt, 68.3 to 123.0 at ss and 76.1
+       to 138.7 at ff (make model-records)
+   * - E2
+     - The packet delay used up the power margin that the frame guards need
+     - high
+     - The guards were budgeted first: the synchroniser's clock stops once
+       it has released, and the guard's three flags sit behind a clock gate,
+       so four flops see every clock instead of seven
+     - power row and p_seq_nw at tt with the guards synthesised in
+     - Met: 0.948 uW at tt with the guards synthesised in, the sequencer at
+       156 nW against 146 before (wake, tt, 100 kHz, CI run at commit
+       0026c19). The packet delay itself is unchanged
+   * - E3
+     - The frame in which TM rises is still judged
+     - high
+     - A kit flop with asynchronous set, set by TM and cleared at a wrap
+       that finds TM low, blanks every frame that TM touches
+     - reject_tm_midframe_tt row; logic bench (TM set and cleared mid-frame)
+     - Fixed: with TM raised at phase 40 of frame 2 and TIN toggling, C1
+       ends frame 2 at 449 mV below VDD, inside the window, and WAKE stays
+       low (wake, tt, core extracted, CI run at commit 0026c19)
+   * - E4
+     - LADEN glitches while the ripple counter carries
+     - medium
+     - LADEN is the phase-63 decode ORed with a latch that is transparent
+       while CLK is low, so no carry reaches it; the phase-0 decode no longer
+       reaches an output
+     - logic bench on the gate netlist with a unit delay on every gate: no
+       pulse shorter than a quarter clock on LADEN, STROBE, RESET_REQ,
+       RESET_HOLD or the trigger
+     - Fixed (logic_bench row)
+   * - E5
+     - CI's cost has no margin for the work still to come
+     - high
+     - The normal bench plays 17 frames around the corners' counts instead
+       of 22; the model bench runs its transistor count once a corner and
+       skips it for the fault rerun
+     - CI log, minutes of each run
+     - Open: 77 minutes and 490.7 run minutes (CI run at commit 0026c19);
+       see D7 (signoff/pending, review_d7_wake_minutes)
+   * - E6
+     - A tone that makes no pulse gives the wake bench no figure
+     - medium
+     - The reset-to-pulse measures may fail and then read 0; WAKE and power
+       print whatever the pulse count
+     - wake with amp 0 (reject_tm_midframe_tt has no tone until TM rises)
+     - Fixed in the deck. The smallest waking amplitude is not yet recorded
+       on transistors (signoff/pending, review_e6_smallest_waking_tone)
+   * - E7
+     - The monostable's rising and falling pulses differ at the supply
+       crossings
+     - medium
+     - Not mended yet (next circuit work)
+     - make crossings
+     - Open (signoff/pending, review_e7_monostable_polarity)
+   * - E8
+     - Smaller cases: the window bench's upper common mode, floating TM and
+       TIN, stale review statuses, the reset release against removal at ff
+     - low
+     - flow_hold now times the release of every asynchronous reset, and the
+       statuses here name their runs; the window-bench point and the
+       pull-downs are not built
+     - flow; review table
+     - The reset release is met in the flow: on the CLK edge it reaches only
+       the phase counter's low bit, with 0.36 ns of removal slack at the fast
+       corner (make flow). Removal is waived on the ripple and frame
+       registers, whose clocks the same reset holds still; recovery is kept.
+       The rest is open (signoff/pending, review_e8_test_pins_floating)
    * - C1
      - At ss, 1.98 V, -20 C and at ff, 1.62 V, 85 C the step changes by 12.77
        and 14.36% from pulse 1 to pulse 40

@@ -373,3 +373,66 @@ off with its gate at VDD and its drain low, passes 38 nA in the ss model
 similar delay (0.56 to 0.72 ns at ss, 0.29 to 0.32 ns at ff) and leaks under
 0.1 nA at all three corners, and it replaced the delay gate. The core idles at
 0.27 nA at ss again (a small deck of the core by hand).
+
+Weak tones just above the band pass the frame guard
+---------------------------------------------------
+
+The frame guard refuses a frame that holds an interval of one clock between
+SLICE changes beside one of three clocks or more. A tone of 5 to 10 mV at
+136 to 144 kHz loses the half-cycles whose samples fall inside the
+hysteresis, and what is left is intervals of 2 and 3 clocks (or 2 and 5), the
+pattern of a steady tone near 110 kHz. The logic bench's own sweep found a
+140 kHz, 7 mV tone at 90 degrees that raises WAKE, and the model's false-wake
+map puts such tones at up to 0.57 wakes a frame at tt (make model-records).
+Nothing that the sequencer sees on SLICE tells such a tone from an in-band
+one. It is not mended and stands in signoff/pending (model_false_wake_rate).
+
+Wake bench framed on the strobe in test mode
+--------------------------------------------
+
+The wake bench read WAKE 5 us after the first and second falls of STROBE.
+With TM raised inside frame 2 the window comparators strobe every clock, so
+the second fall came one clock after TM and the bench would have read frame
+1's result as frame 2's. This was found by reading the deck before the case
+was run. WAKE is now read 5 us after RESET_N rises for the second and third
+time, which is the start of the next frame in either mode.
+
+Sequencer power deck at coarse tolerances
+-----------------------------------------
+
+A short deck of the synthesised sequencer alone, run at ngspice's default
+reltol with a 100 ns longest step and KLU, gave frame-to-frame supply
+averages scattered from 45 to 216 nW. At reltol 1e-4 with a 20 ns longest
+step the same deck gave 136.6 nW before the frame guard and 151.7 nW after it
+(hand runs at tt with a 100 kHz SLICE pattern). Only the fine figures were
+used.
+
+Kit flop placed by hand for the test-mode flag
+----------------------------------------------
+
+The test-mode flag must be set at once by TM and cleared at the counter's
+wrap, so it needs an asynchronous set beside the asynchronous reset. The RTL
+front end rejects a flop with both, so rtl/cw_sequencer.sv instantiates the
+kit's sky130_fd_sc_hd__dfbbn_1 for it. The flags' clock gate is likewise
+written with a kit cell (nor2b_1) after its enable latch.
+
+Clock tree builder and power report crashed on the divided clocks
+-----------------------------------------------------------------
+
+In the stock flow the tree builder stopped on a generated clock created on a
+divider's own output, and report_power crashed (signal 11) when the
+synchroniser's output was set to a constant for it. The generated clocks of
+the ripple counter are now created only after the tree is built (the flow's
+post-tree script reads the constraints again), and the power report runs
+with the synchroniser's clock left running, which overstates it.
+
+Upper window comparator offset on the extracted core
+----------------------------------------------------
+
+The model bench finds the upper window comparator's offset at +7 to +9 mV
+with its inputs about 0.65 V below VDD on the extracted core, while the
+window bench, on the schematic comparator at VDD - 0.4 V, reads about +2 mV.
+The model takes its offsets from the core itself, and its upper count at
+tt is 35 against the transistors' 34 (model bench, signoff sim). The window
+bench still has no point at the real taps (signoff/pending,
+review_e8_test_pins_floating).

@@ -19,7 +19,9 @@ import matplotlib.pyplot as plt
 
 CONFIGS = ("crestwake", "core")
 CORNER_ORDER = ("tt", "ss", "ff")
-VIEWS = {"extracted": "core extracted", "schematic": "schematic"}
+VIEWS = {"layout": "extracted", "schematic": "schematic"}
+# benches that hold cw_core run it extracted beside the other blocks' schematics
+CORE_BENCHES = {"wake", "testmode", "normal", "linearity", "droop"}
 FIGURE_VIEWS = {"model": "model", "logic": "RTL and gates in Icarus", "flow": "OpenROAD flow, routed"}
 BLOCKS = [("p_slicer_nw", "input comparator"), ("p_mono_nw", "monostable"), ("p_core_nw", "core"),
           ("p_ladder_nw", "ladder"), ("p_seq_nw", "sequencer"), ("p_clk_nw", "CLK pin"),
@@ -57,7 +59,12 @@ def values_of(path):
 
 
 def corner_of(where):
-    return where.split("_")[0]
+    return where.split()[0]
+
+
+def settings_of(where):
+    """The row's own settings in a place, without the corner and sample (fin=40000.0)."""
+    return " ".join(word for word in where.split()[1:] if "=" in word)
 
 
 def limit_text(row):
@@ -81,10 +88,17 @@ def source_text(config, row, entries):
     bench = row["figure"].split(".")[0]
     corners = sorted({corner_of(where) for where, *_ in entries}, key=lambda name: CORNER_ORDER.index(name) if name in CORNER_ORDER else 9)
     samples = sum("sample" in where for where, *_ in entries)
+    settings = sorted({settings_of(where) for where, *_ in entries} - {""})
     view = FIGURE_VIEWS.get(bench) or VIEWS.get(entries[0][3], entries[0][3])
+    if bench in CORE_BENCHES and entries[0][3] == "schematic":
+        view = "core extracted"
+    if bench in ("logic", "flow"):
+        corners = ["no corner"]
     text = f"{config}.toml, {bench}, {' '.join(corners)}"
     if samples:
-        text += f" and {samples} samples"
+        text += f", {samples} samples"
+    if settings:
+        text += f" ({'; '.join(settings)})"
     return f"{text}, {view}"
 
 

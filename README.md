@@ -20,6 +20,8 @@ One array of 40 mirror units serves both paths in turn: it feeds C1 while PULSE 
 
 Each window comparator is a StrongARM latch whose tail is mirrored and turned on by LADEN a microsecond before the strobe, so the charge that the input pair takes from C1 and the taps has settled before the decision. The tails mirror from a gate of their own, held on a 0.49 pF MIM, which a switch joins to IBIAS only while LADEN is low or the part is in reset. Their drains swing about 0.8 V as LADEN switches them, and on the array's gate that kick left the ladder 4% above its settled current at the strobe. At the top of the common-mode range the pair's sources sit about 0.8 V up, which is as far as the latch could pull through them. Once either latch node has fallen an hvt PMOS threshold, the latch is detached from the pair and a second NMOS pair pulls it to ground, so the outputs reach full levels without moving the pair's tail.
 
+The sequencer counts a frame only when its edges could come from one steady tone. A tone inside the band gives intervals of one and two, two and three, or three and four clocks between changes of SLICE, so a frame that holds an interval of one clock beside one of three clocks or more never raises WAKE, and neither does a frame in which SLICE changed on three clocks in a row (a beat with the clock near 250 kHz). A weak tone above the band that loses half-cycles (a 200 kHz, 12 mV tone gives SLICE - - - + -) and a tone that starts or stops inside a frame are refused this way, because the open interval after the frame's last change counts too. WAKE also stays low for the first frame after reset, for every frame in which TM was high at any time, and for the frame after TM falls. LADEN is the phase-63 decode ORed with a latch that is transparent while CLK is low, so it stays clean while the ripple counter carries. The synchroniser's clock stops once it has released the counter and the guard's three flags sit behind a clock gate, so only four flops see every clock.
+
 crestwake has no feedback amplifier and no self-biased block. Its only bias is the 50 nA reference current into IBIAS, and the wake bench prints how far the bias gate still is from its final value at the start of the second frame.
 
 ## Pins
@@ -37,13 +39,13 @@ crestwake has no feedback amplifier and no self-biased block. Its only bias is t
 
 ## Results
 
-Every figure below comes from the CI run of `make check` on a clean clone (66 minutes on 8 cores, 402.1 run minutes in 137 runs, the longest a normal-bench run of 21.0 minutes), that is `signoff run signoff/core.toml` and `signoff run signoff/crestwake.toml`. The core (cw_core, with both window comparators) is drawn, and every bench that holds it ran on its extracted netlist (capacitance only); the input comparator, monostable, ladder and sequencer are schematics. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). Mismatch samples are fixed-seed samples at tt.
+Every figure below comes from the CI run of `make check` on a clean clone at commit 0026c19 (77 minutes on 8 cores, 490.7 run minutes in 188 runs, the longest a wake run at ss with 200 kHz of 21.6 minutes), that is `signoff run signoff/core.toml` and `signoff run signoff/crestwake.toml`, both ending SIGNOFF PASS. The core (cw_core, with both window comparators) is drawn, and every bench that holds it ran on its extracted netlist (capacitance only); the input comparator, monostable, ladder and sequencer are schematics. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). Mismatch samples are fixed-seed samples at tt. The datasheet (doc/datasheet.rst, made by `make datasheet` from the same run) gives every row with its minimum, typical and maximum.
 
 | Row of the specification | Limit | Result | View | Bench, corners |
 |---|---|---|---|---|
 | wake_tt, wake_corners: 100 kHz, 50 mV sets WAKE by frame 2 | frame 1 or 2 | frame 2 at tt, ss and ff | core extracted | wake, tt ss ff |
 | reject_tt, reject_corners: 40 and 200 kHz leave WAKE low | 0 frames | 0 at tt, ss and ff | core extracted | wake, tt ss ff |
-| power at 100 kHz | at most 1.0 uW | 0.938 uW | core extracted | wake, tt |
+| power at 100 kHz | at most 1.0 uW | 0.948 uW | core extracted | wake, tt |
 | count_lower | 15 to 23 | 19, 18, 20 | core extracted | testmode, tt ss ff |
 | count_upper | 28 to 42 | 34, 32, 35 | core extracted | testmode, tt ss ff |
 | count_lower_mismatch, count_upper_mismatch | as above | 18 to 20, 33 to 36 | core extracted | testmode, 10 samples |
@@ -52,51 +54,65 @@ Every figure below comes from the CI run of `make check` on a clean clone (66 mi
 | slicer_every_edge: 50 mV at 201 kHz, a pulse on every edge | 0 errors | 0 in 30 samples | schematic | slicer, tt |
 | step_linearity | under 10% | 5.93% | core extracted | linearity, ss |
 | droop | under 10 mV | 1.09 mV | core extracted | droop, ff |
-| core_droop (drawn core alone) | -10 to 10 mV | met at tt, ss and ff | extracted | droop, signoff/core.toml |
-| model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | signoff/pending |
+| model_agreement: model's lower count less the transistors' | at most 1 pulse | 0, 0, 0 | model, fitted to the core extracted | model, tt ss ff |
+| logic_bench | 0 failures | 0 | RTL and gate netlist | logic (Icarus) |
+| logic_reset | 0 unknown outputs | 0 | RTL and gate netlist | logic (Icarus) |
+| flow_setup, flow_hold | at least 0 ns | 0.000 and 0.116 ns | routed | flow, slow and fast Liberty |
+| flow_route | 0 violations | 0 | routed | flow |
+| core_droop (drawn core alone) | -10 to 10 mV | 1.30, 1.02, 1.18 mV | extracted | droop, signoff/core.toml |
 
-The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, and its LVS matches 263 devices and 15 ports (217 devices and 113 nets with parallel units merged). It measures 57.00 by 96.71 um (5512.5 um2) and carries 545 fF of extracted wiring (signoff/core.toml, CI run). The plot is doc/plots/core_layout.png, made by `make layout-png`.
+The worst setup slack of the routed sequencer (0.000 ns) is the enable latch of the guard flags' clock gate, which borrows time while CLK is high; the worst flop-to-flop path has more than 20 ns at both corners (build/flow/slow.setup.rpt of `make flow`). The model's lower and upper counts are 19 and 35 at tt, 18 and 32 at ss and 20 and 35 at ff, against the transistors' 19 and 34, 18 and 32, 20 and 35 in the same bench; these are model figures.
 
-The project's own rows, at every corner:
+The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, and its LVS matches 263 devices and 15 ports. It measures 57.00 by 96.71 um (5512.5 um2). The plot is doc/plots/core_layout.png, made by `make layout-png`.
+
+The project's own rows, at every corner unless named:
 
 | Row | Limit | Result | View | Bench |
 |---|---|---|---|---|
 | wake_80k_tt: 80 kHz, 50 mV sets WAKE by frame 2 | frame 1 or 2 | frame 2 | core extracted | wake, tt |
 | reject_150k_corners: 150 kHz, 50 mV leaves WAKE low | 0 frames | 0 at tt, ss and ff, WIN_HI high at every decision | core extracted | wake |
+| reject_weak_200k_tt: 200 kHz, 12 mV at the 18 degree phase | 0 frames | 0, with C1 505 mV down and WIN_LO high at the frame-2 decision | core extracted | wake, tt |
+| reject_gated_150k_tt: 150 kHz, 50 mV starting at phase 24 of frame 2 | 0 frames | 0 | core extracted | wake, tt |
+| reject_tm_midframe_tt: TM raised at phase 40 of frame 2, TIN toggling, no tone | 0 frames | 0 | core extracted | wake, tt |
 | normal_count_lower_agreement: normal-mode less test-mode lower count | -1 to 1 | 0, -1, 0 | core extracted | normal, tt ss ff |
-| normal_count_upper_agreement: the same for the upper count | -1 to 1 | 0, 0, 1 | core extracted | normal, tt ss ff |
+| normal_count_upper_agreement: the same for the upper count | -1 to 1 | 0, 0, 0 | core extracted | normal, tt ss ff |
+| model_count_lower: the model's lower count from block simulations alone | 15 to 23 | 19, 18, 20 | model | model at transistors=0 |
 | slicer_every_edge_corners, slicer_quiet_corners (stretch) | 0 | 0 at tt, ss and ff | schematic | slicer |
 | slicer_hysteresis (stretch) | 4 to 6 mV | 5.25, 4.5, 4.5 mV | schematic | hysteresis |
 | window_hold (stretch) | 0 flips | 0 at tt, ss and ff | schematic | window |
 
-The normal bench counts the same part in test-mode timing and then in whole normal-mode frames of 64 clocks with 15 to 23 and 28 to 40 edges, one strobe a frame: 19 and 34 against 19 and 34 at tt, 17 and 32 against 18 and 32 at ss, 19 and 36 against 19 and 35 at ff. Interpolated between frames, C1 crosses the taps at 18.07 and 33.01 edges against 18.03 and 33.17 in test mode at tt. The packet switch closes 3 to 6 ns after PULSE while the ladder switch opens at once, so the array's drain has fallen to ground before every packet in both modes (doc/failures.rst). At ss the bench gives the same counts with its longest time step halved (a hand run of its deck). The window bench, with the tails on their held bias as in the core, reads offsets of +2.15 and +1.95 mV at tt, +1.91 and +1.50 mV at ss and +1.60 and +1.09 mV at ff for the lower (0.8 V) and upper (VDD - 0.4 V) common mode, and 64, 57 and 56 ns to decide at 1 mV overdrive (schematic of the comparator).
+All eight planted faults are caught in the same run: a doubled count, a swapped edge and a garbled record in the count extractor (its tests), a minimum-length reset PMOS (droop), the hold latch loaded straight from the set output (slicer_quiet), the monostable with 7 of its 13 R_m units (model_count_lower: 33, 30 and 34), the strobe decoded one phase late (logic_bench), and a mirror unit missing from the layout (LVS, signoff/core.toml).
+
+The normal bench counts the same part in test-mode timing and then in whole normal-mode frames of 64 clocks with 15 to 21 and 29 to 38 edges, one strobe a frame. Interpolated between frames, C1 crosses the taps at 18.07 and 33.01 edges at tt, 16.83 and 30.73 at ss and 18.53 and 33.92 at ff (normal, CI run), so the normal-mode band sits low at ss, as the model's band edges show (doc/model.rst).
 
 The same run prints these figures beside the rows:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| power at 100 kHz (uW) | 0.938 | 0.766 | 1.431 | wake |
-| input comparator, monostable, core, ladder, sequencer (nW) | 226, 186, 125, 79, 146 | 177, 154, 103, 73, 110 | 351, 377, 193, 83, 215 | wake, 100 kHz |
-| CLK pin (nW) | 87 | 67 | 112 | wake, 100 kHz |
-| taps below VDD at the frame-2 decision (mV) | 355, 636 | 394, 707 | 309, 553 | wake, 100 kHz |
+| power at 100 kHz (uW) | 0.948 | 0.772 | 1.448 | wake |
+| input comparator, monostable, core, ladder, sequencer (nW) | 226, 186, 124, 79, 156 | 177, 154, 102, 73, 117 | 351, 377, 192, 83, 233 | wake, 100 kHz |
+| CLK pin (nW) | 88 | 68 | 113 | wake, 100 kHz |
+| taps below VDD at the frame-2 decision (mV) | 355, 637 | 394, 707 | 309, 553 | wake, 100 kHz |
 | C1 drop at the frame-2 decision, 40, 100, 150 and 200 kHz (mV) | 197, 487, 731, 971 | 235, 579, 869, 1154 | 168, 414, 621, 825 | wake |
-| bias gate error at the start of frame 2 (mV) | -0.08 | 0.05 | -0.23 | wake, 100 kHz |
-| least time from RESET_N rising to a pulse (ns) | 11.4 | 14.0 | 10.4 | wake, 200 kHz |
-| step at pulses 1, 2, 39 and 40 (mV) | | 23.19, 22.86, 22.72, 21.82 | | linearity |
-| same-polarity step changes, 1 against 39 and 2 against 40 (%) | | 2.02, 4.58 | | linearity |
-| pulse widths after a rising and a falling edge (ns) | | 25.8, 24.8 | | linearity |
-| excess charge of the first and fortieth packet (fC) | | 2.99, 1.79 | | linearity |
-| droop from VDD, from a VCAP of 1.42 V (mV) | | | -1.09, 0.94 | droop |
+| bias gate error at the start of frame 2 (mV) | -0.08 | 0.05 | -0.24 | wake, 100 kHz |
+| least time from RESET_N rising to a pulse (ns) | 11.3 | 13.8 | 10.3 | wake, 200 kHz |
+| step at pulses 1 and 40 (mV) | | 23.19, 21.82 | | linearity |
+| pulse widths after a rising and a falling edge (ns) | 19.93, 20.01 | 25.79, 24.71 | 15.29, 16.31 | model |
+| window comparator offsets, lower and upper, at the real taps (mV) | +4.0, +8.0 | +3.0, +7.1 | +4.0, +9.0 | model |
 
-The input comparator (226 nW at tt) is over its 100 nW line in the plan's power budget; the whole macro still meets the row. The packet switch's delay raised the monostable's figure from 114 to 186 nW, because PULSE now drives its 0.1 pF, and the core's from 101 to 125 nW at tt (this CI run against the one before). With the comparators' tails on their own held bias, the bias gate is within 0.3 mV of its settled value at the start of frame 2 at every corner with the 100 kHz tone (R6). The bias kick over the first pulse at ss (2.55 mV) is still over the review's 0.3 mV target (doc/design_review.rst, R13).
+The sequencer's frame guard and clock gating raised its share from 146 to 156 nW at tt (wake, this CI run against the one before), within the power row. The input comparator (226 nW at tt) is over its 100 nW line in the plan's power budget. The routed sequencer carries a clock tree that the wake bench does not simulate (signoff/pending, flow_clock_tree_power).
 
-The crossings of the specification's ranges (ss at 1.98 V, ff at 1.62 V, and each process with the other's passives) are run by `make crossings` outside CI, on the schematic, and tabled in doc/crossings.rst. The step change misses 10% at ss with 1.98 V (12.77%) and at ff with 1.62 V (14.36%), from the monostable's rise and fall asymmetry, the hysteresis is 3.5 mV at ss with 1.98 V, and at ss with low R and C the test-mode counts (16 and 30) fall below the 10% stretch rows, though inside the specification's limits. These are in signoff/pending.
+The crossings of the specification's ranges (ss at 1.98 V, ff at 1.62 V, and each process with the other's passives) are run by `make crossings` outside CI, on the schematic, and tabled in doc/crossings.rst. The step change misses 10% at ss with 1.98 V (12.77%) and at ff with 1.62 V (14.36%), the hysteresis is 3.5 mV at ss with 1.98 V, and at ss with low R and C the test-mode counts (16 and 30) fall below the 10% stretch rows, though inside the specification's limits. These are in signoff/pending.
+
+## Model
+
+The error model (crestwake/model.py) counts packets as the core does, with each term fitted by the model bench to block simulations of the same corner: pulse widths by edge polarity and their spread over mismatch, the packet's excess charge and its change with VCAP, droop, the window comparators' offsets and noise, and the input comparator's hysteresis, offset, noise and sampling, with the frame guard exactly as the sequencer has it. Its long records (`make model-records`, doc/model.rst) give the transfer curve, the false-wake and miss maps and the breakdown of the count error by source. At 50 mV the model's band runs from 72.3 to 134.8 kHz at tt, 68.3 to 123.0 kHz at ss and 76.1 to 138.7 kHz at ff; no 249 or 249.5 kHz beat case and no tone that starts or stops inside a frame wakes at tt or ss. The aims of under 1e-6 false wakes and 1e-3 misses a frame at 50 mV are missed near the band edges, and weak tones of 5 to 10 mV just above the band still wake; doc/model.rst lists every case and signoff/pending holds them. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Open rows and parts not yet built are listed in signoff/pending with their reasons. `make wake` runs the wake bench alone at tt with the 100 kHz tone and prints the same wake and power figures.
 
 ## Set-up and use
 
-The project needs ngspice, yosys (with read_slang built in), Magic, netgen, KLayout, Python 3 with gdstk (from requirements.txt) and the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice, yosys (with read_slang built in), Magic, netgen, KLayout, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with gdstk, numpy and matplotlib (from requirements.txt), the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine two commands do all of the set-up:
 
@@ -105,7 +121,20 @@ make wake      # whole-macro wake bench at typical: WAKE per frame and the power
 make check     # pytest tests, then signoff run on every configuration in signoff/
 ```
 
-Both build the project's venv (.venv, from requirements.txt) when it is missing. `.ci/run` makes the same venv itself, prints signoff/pending and runs `make check`. `make sizing` writes the gm/ID, current density and delay tables that the blocks were sized from (build/sizing). `make wake-ss` runs the wake bench at the slow corner with the 200 kHz tone. `make layout` draws the core into build/layout, and `make layout-png` redraws doc/plots/core_layout.png from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings/crossings.toml, never run by CI) and writes doc/crossings.rst.
+Both build the project's venv (.venv, from requirements.txt) when it is missing, and `make check` runs signoff with the venv first on PATH, so that the model bench finds numpy. `.ci/run` makes the same venv itself, prints signoff/pending and runs `make check`, then the minutes of every simulation and their sum.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make flow` | the sequencer through the stock OpenROAD flow (sky130hd), timed at the slow and fast Liberty corners one at a time (flow/run.sh) |
+| `tests/logic/run.sh` | the sequencer's self-checking testbench and reset test in Icarus, on the RTL and on the synthesised netlist |
+| `make model-records` | the model's long records at tt, ss and ff into doc/model.rst and its three plots (about 16 minutes on 2 cores, never run by CI) |
+| `make datasheet` | doc/datasheet.rst and its power and C1 plots from the last `make check` (RUNS=folder for another run) |
+| `make sizing` | the gm/ID, current density and delay tables that the blocks were sized from (build/sizing) |
+| `make wake-ss` | the wake bench at the slow corner with the 200 kHz tone |
+| `make layout`, `make layout-png` | the core drawn into build/layout, and doc/plots/core_layout.png from it |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (crossings/crossings.toml, never run by CI) into doc/crossings.rst |
 
 ## Layout of the project
 
@@ -113,10 +142,12 @@ Both build the project's venv (.venv, from requirements.txt) when it is missing.
 |---|---|
 | spice/ | one block a file, hand-written SPICE, and the top level crestwake.spice |
 | rtl/ | the sequencer in SystemVerilog, synthesised by make to kit cells (build/rtl) |
-| benches/ | ngspice decks, one for every transistor row and a few of the project's own |
-| crestwake/ | the count extractor, the sizing sweeps and the netlist writer |
+| benches/ | ngspice decks, one for every transistor row and a few of the project's own; benches/model holds the model bench's block decks |
+| crestwake/ | the count extractor, the error model and its bench, the sizing sweeps and the netlist writer |
+| flow/ | the sequencer's configuration, constraints and scripts for the stock OpenROAD flow |
 | layout/ | the core's layout script (gdstk, with the kit's Magic device generators) and the window comparator's |
 | signoff/ | the configurations of the macro and of the drawn core, the copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the runs at the crossings of the specification's ranges |
-| tests/ | extractor tests, their records (tests/cases) and planted bugs (tests/faults) |
-| doc/ | the design review table, the design failures met so far, the crossings table and the layout plot |
+| tests/ | extractor and model tests, their records (tests/cases), the sequencer's Icarus benches (tests/logic) and planted bugs (tests/faults) |
+| doc/ | the datasheet, the error model's records, the design review table, the design failures met so far, the crossings table and the plots |
+| scripts/ | synthesis script, run minutes, the datasheet, the model's records and the crossings table |

@@ -187,11 +187,12 @@ set_input_delay -clock clk 0 [get_ports rst_n]
 set_max_delay 20 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# The synchroniser's output meets CLK in the gate ahead of the LADEN latch's
-# enable. It changes only while CLK is high, and as it rises it closes the
-# latch on the zero that the reset held there, so the hold side of the clock
-# gating check inferred on that input is waived. A false path is used because
-# the flow's written SDC drops set_disable_inferred_clock_gating.
+# The synchroniser's output meets CLK in the OR gate that stops the
+# synchroniser's own clock once it has released. It rises only while CLK is
+# high, so the OR's output stays high and makes no extra edge, and the hold
+# side of the clock gating check inferred on that input is waived. A false
+# path is used because the flow's written SDC drops
+# set_disable_inferred_clock_gating.
 set clock_pins [lmap pin [all_registers -clock_pins] {get_full_name $pin}]
 set registers [lmap cell [all_registers -cells] {get_full_name $cell}]
 foreach register [::cw_sdc::synchroniser] {

@@ -62,10 +62,13 @@ added K1.
      - Ripple counter, long-channel second inverter, power counted from VDD,
        IBIAS and the CLK pin
      - wake at tt prints each block's power beside power_uw
-     - Met at tt with every kit cell as drawn: 0.948 uW, of which input
-       comparator 170, monostable 190, core 124, ladder 79, sequencer 227,
-       reference 90 and CLK pin 68 nW (wake, tt, 100 kHz, CI run at commit
-       074ebea). The input comparator is over its 100 nW line
+     - Open: 0.948 uW at tt with the synthesised sequencer and every kit
+       cell as drawn, of which input comparator 170, monostable 190, core
+       124, ladder 79, sequencer 227, reference 90 and CLK pin 68 nW (wake,
+       tt, 100 kHz, CI run at commit 074ebea); with the routed sequencer, its
+       clock tree, port buffers and wiring, the macro draws over 1.0 uW at
+       tt, so the power row is not met (signoff/pending,
+       flow_clock_tree_power). The input comparator is over its 100 nW line
    * - R5
      - Minimum-length reset PMOS leaks into a low VCAP at ff 85 C
      - high
@@ -319,9 +322,10 @@ added K1.
        their input differs, and its flags are set through their asynchronous
        sets, so with a 100 kHz tone only the counter's low bit sees every clock
      - power row and p_seq_nw at tt with the guards synthesised in
-     - Met: 0.948 uW at tt with the guards synthesised in and every kit cell
-       as drawn, the sequencer at 227 nW (wake, tt, 100 kHz, CI run at commit
-       074ebea). The packet delay itself is unchanged
+     - Open: 0.948 uW at tt with the guards synthesised in and every kit
+       cell as drawn, the sequencer at 227 nW (wake, tt, 100 kHz, CI run at
+       commit 074ebea), but not met with the routed sequencer (R4). The
+       packet delay itself is unchanged
    * - E3
      - The frame in which TM rises is still judged
      - high
@@ -420,4 +424,5 @@ added K1.
      - Smaller input pair, CLK-switched tail; gated SLICE history, flags set
        asynchronously
      - power row
-     - Met: 0.948 uW (CI run at commit 074ebea)
+     - Open: 0.948 uW with the synthesised sequencer (CI run at commit
+       074ebea), but not met with the routed sequencer (R4)

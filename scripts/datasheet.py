@@ -25,7 +25,9 @@ CORE_BENCHES = {"wake", "testmode", "normal", "linearity", "droop"}
 FIGURE_VIEWS = {"model": "model", "logic": "RTL and gates in Icarus", "flow": "OpenROAD flow, routed"}
 # the condition of a figure, where the bench holds the part other than as the
 # macro runs it
-CONDITIONS = {"step_linearity": "ladder off between pulses (linearity bench)"}
+CONDITIONS = {"step_linearity": "ladder off between pulses (linearity bench)",
+              "power": "with the synthesised sequencer; with the routed sequencer over 1.0 uW, "
+                       "not met (signoff/pending)"}
 BLOCKS = [("p_slicer_nw", "input comparator"), ("p_mono_nw", "monostable"), ("p_core_nw", "core"),
           ("p_ladder_nw", "ladder"), ("p_seq_nw", "sequencer"), ("p_clk_nw", "CLK pin"),
           ("p_reference_nw", "reference")]
@@ -260,9 +262,11 @@ comparators judge the capacitor against a resistor ladder that carries a copy of
 the same current. The thresholds are set at 19.2 and 34.6 packets below VDD by
 resistor and capacitor ratios. The band is not yet centred. In normal mode the
 thresholds sit at {thresholds} (normal bench), so the band sits low at every
-corner, most at ss (signoff/pending). With a 100 kHz, 50 mV tone the macro draws {power_tt:.3f} uW at
-tt, against the 1.0 uW limit, and {power_ss:.3f} and {power_ff:.3f} uW at ss and ff
-(wake bench).
+corner, most at ss (signoff/pending). With a 100 kHz, 50 mV tone the macro draws
+{power_tt:.3f} uW at tt with the synthesised sequencer, against the 1.0 uW limit,
+and {power_ss:.3f} and {power_ff:.3f} uW at ss and ff (wake bench). With the routed
+sequencer, its clock tree, port buffers and wiring, the macro draws over 1.0 uW
+at tt, so the power row is not met (signoff/pending).
 
 A frame counts only when its edges could come from one steady tone: the
 sequencer refuses a frame that holds an interval of one clock between changes
@@ -381,12 +385,16 @@ def main(argv):
 
     text += "\nPower\n-----\n\n"
     text += ("The whole macro's power with a 100 kHz, 50 mV tone, averaged over frame 2, with\n"
-             "the reference current and the CLK pin's buffer counted (wake bench, 100 kHz).\n\n")
+             "the reference current and the CLK pin's buffer counted, and the sequencer as\n"
+             "synthesised (wake bench, 100 kHz).\n\n")
     text += ".. list-table::\n   :header-rows: 1\n\n   * - Block (nW)\n"
     text += "".join(f"     - {corner}\n" for corner in CORNER_ORDER)
     for index, (_, label) in enumerate(BLOCKS):
         text += f"   * - {label}\n" + "".join(f"     - {power[corner][index]:.0f}\n" for corner in CORNER_ORDER)
     text += "   * - whole macro (uW)\n" + "".join(f"     - {power[corner][-1]:.3f}\n" for corner in CORNER_ORDER)
+    text += ("\nThese figures are for the synthesised sequencer. With the routed sequencer,\n"
+             "its clock tree, port buffers and wiring, the macro draws over 1.0 uW at tt, so\n"
+             "the power row is not met (signoff/pending, flow_clock_tree_power).\n")
     text += "\n.. image:: plots/power_breakdown.png\n"
 
     text += "\nC1 over a frame\n---------------\n\n"

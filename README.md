@@ -1,6 +1,6 @@
 # crestwake
 
-crestwake is a tone wake-up macro for the always-on path of a sub-GHz radio on SKY130 at 1.8 V. WAKE is meant to rise for a tone below 250 kHz that lies between 75 and 135 kHz. The band is not yet centred. In normal mode the thresholds sit at 17.94 and 32.77 edges at tt, 16.65 and 30.41 at ss and 18.45 and 33.73 at ff against 19.2 and 34.6 (normal bench), so the band sits low at every corner, most at ss (signoff/pending). With a 100 kHz, 50 mV tone the whole macro draws 0.948 uW at tt, against the 1.0 uW limit (wake bench). Each edge of the sliced tone fires a 20 ns pulse that takes a 20 mV charge packet off a 2 pF capacitor (C1). At the end of every 128 us frame two clocked comparators judge C1 against a resistor ladder that carries the same mirrored current, so the thresholds track the packet through resistor and capacitor ratios alone.
+crestwake is a tone wake-up macro for the always-on path of a sub-GHz radio on SKY130 at 1.8 V. WAKE is meant to rise for a tone below 250 kHz that lies between 75 and 135 kHz. The band is not yet centred. In normal mode the thresholds sit at 17.94 and 32.77 edges at tt, 16.65 and 30.41 at ss and 18.45 and 33.73 at ff against 19.2 and 34.6 (normal bench), so the band sits low at every corner, most at ss (signoff/pending). With a 100 kHz, 50 mV tone the whole macro draws 0.948 uW at tt with the synthesised sequencer, against the 1.0 uW limit (wake bench). With the routed sequencer, its clock tree, port buffers and wiring, the macro draws over 1.0 uW at tt, so the power row is not met (signoff/pending). Each edge of the sliced tone fires a 20 ns pulse that takes a 20 mV charge packet off a 2 pF capacitor (C1). At the end of every 128 us frame two clocked comparators judge C1 against a resistor ladder that carries the same mirrored current, so the thresholds track the packet through resistor and capacitor ratios alone.
 
 ```
 IN, VREF --[cw_input_comparator]--SLICE--+
@@ -45,7 +45,7 @@ Every figure below comes from the CI run of `make check` on a clean clone at com
 |---|---|---|---|---|
 | wake_tt, wake_corners: 100 kHz, 50 mV sets WAKE by frame 2 | frame 1 or 2 | frame 2 at tt, ss and ff | core extracted | wake, tt ss ff |
 | reject_tt, reject_corners: 40 and 200 kHz leave WAKE low | 0 frames | 0 at tt, ss and ff | core extracted | wake, tt ss ff |
-| power at 100 kHz | at most 1.0 uW | 0.948 uW | core extracted | wake, tt |
+| power at 100 kHz | at most 1.0 uW | 0.948 uW with the synthesised sequencer; over 1.0 uW with the routed sequencer, its clock tree, port buffers and wiring, so not met (signoff/pending) | core extracted | wake, tt |
 | count_lower | 15 to 23 | 19, 18, 19 | core extracted | testmode, tt ss ff |
 | count_upper | 28 to 42 | 34, 32, 35 | core extracted | testmode, tt ss ff |
 | count_lower_mismatch, count_upper_mismatch | as above | 18 to 20, 33 to 36 | core extracted | testmode, 10 samples |
@@ -89,7 +89,7 @@ The same run prints these figures beside the rows:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| power at 100 kHz (uW) | 0.948 | 0.779 | 1.436 | wake |
+| power at 100 kHz, synthesised sequencer (uW) | 0.948 | 0.779 | 1.436 | wake |
 | input comparator, monostable, core, ladder, sequencer (nW) | 170, 190, 124, 79, 227 | 132, 158, 103, 73, 178 | 283, 383, 192, 83, 309 | wake, 100 kHz |
 | CLK pin (nW) | 68 | 54 | 87 | wake, 100 kHz |
 | taps below VDD at the frame-2 decision (mV) | 355, 636 | 394, 709 | 309, 552 | wake, 100 kHz |
@@ -100,7 +100,7 @@ The same run prints these figures beside the rows:
 | pulse widths after a rising and a falling edge (ns) | 20.09, 20.18 | 26.09, 25.00 | 15.40, 16.41 | model |
 | window comparator offsets, lower and upper, at the real taps (mV) | +4.0, +8.0 | +3.0, +7.1 | +4.0, +9.0 | model |
 
-With the kit cells as drawn and nothing else changed, the wake bench read 1.129 uW at tt (input comparator 248, sequencer 296 and CLK pin 101 nW, signoff sim). The input comparator's smaller input pair and CLK-switched tail, and the sequencer's gated SLICE history and asynchronously set flags, brought it to the figures above (doc/failures.rst). The input comparator (170 nW at tt) is still over its 100 nW line in the plan's power budget. The routed sequencer carries a clock tree that the wake bench does not simulate (signoff/pending, flow_clock_tree_power).
+With the kit cells as drawn and nothing else changed, the wake bench read 1.129 uW at tt (input comparator 248, sequencer 296 and CLK pin 101 nW, signoff sim). The input comparator's smaller input pair and CLK-switched tail, and the sequencer's gated SLICE history and asynchronously set flags, brought it to the figures above (doc/failures.rst). The input comparator (170 nW at tt) is still over its 100 nW line in the plan's power budget. The wake bench simulates the synthesised sequencer, so signoff's pass of the power row holds only that netlist, not the routed one (signoff/pending, flow_clock_tree_power).
 
 The crossings of the specification's ranges (ss at 1.98 V, ff at 1.62 V, and each process with the other's passives) are run by `make crossings` outside CI, on the schematic, and tabled in doc/crossings.rst. The step change misses 10% at ss with 1.98 V (12.73%) and at ff with 1.62 V (14.17%), and at ss with low R and C the test-mode counts (16 and 29) fall below the 10% stretch rows, though inside the specification's limits. These are in signoff/pending. The hysteresis is now 4 mV at ss with 1.98 V, inside the project's 4 to 6 mV.
 

@@ -304,7 +304,9 @@ added K1.
        whole-macro cases, and the kit cells simulated as drawn, the CI run
        took 77 minutes on 8 cores, 503.7 run minutes in 188 runs (CI run at
        commit 074ebea; 490.7 in the run before it, 402.1 in 137 runs before
-       those benches), so the row stays open (signoff/pending, review_d7_wake_minutes)
+       those benches). The CI run at commit 9fac0d6, with the same runs on a
+       slower host, took 128 minutes and 860.4 run minutes, so the row stays
+       open (signoff/pending, review_d7_wake_minutes)
    * - E1
      - The normal-mode band sits low, most at ss
      - high
